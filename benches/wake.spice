@@ -23,7 +23,7 @@ rin_clk s_clk clk_in 1k
 
 * CELLS
 xdrv vdd 0 en_in rst_in sel_in smp_in az_in clk_in en en_b rst_b sel smp smp_b az az_b cmp_clk drivers
-xbias vdd 0 en en_b vbn vbp vref bias
+xbias vdd 0 en en_b vbn vref bias
 
 * CONTROL LINE LOADS
 * consumer gate estimates
@@ -48,20 +48,14 @@ vm_n d_n dm_n 0
 xrep_n dm_n vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload_vbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 W=83 L=2 ad=24.07 as=24.07 pd=166.58 ps=166.58
 
-* vbp unit source, and 8 assumed units of pfet gates
-vd_p d_p 0 {vdd-0.5}
-vm_p vdd sm_p 0
-xrep_p d_p vbp sm_p vdd sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_vbp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
 * 16 x 100 fF plates and 16 OTA gates
 xload_vref vref 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 
 * ZERO-CURRENT STATE
 .ic v(xbias.pg)={vdd} v(xbias.ng)=0 v(xbias.nr)=0 v(xbias.su)={vdd} v(xbias.sx)=0
-.ic v(vbn)=0 v(vbp)={vdd} v(vref)=0 v(xbias.dtop)=0
+.ic v(vbn)=0 v(vref)=0 v(xbias.dtop)=0
 
-.save v(en) v(vref) i(vm_ref) i(vm_n) i(vm_p)
+.save v(en) v(vref) i(vm_ref) i(vm_n)
 
 .control
 tran 1n 7u 0 5n uic
@@ -72,11 +66,9 @@ let trel = 0
 meas tran trel when v(en)=half rise=1
 let iref = i(vm_ref)
 let iunit_n = i(vm_n)
-let iunit_p = i(vm_p)
 let vline = v(vref)
 meas tran iref_end find iref at=6.99u
 meas tran iunit_n_end find iunit_n at=6.99u
-meas tran iunit_p_end find iunit_p at=6.99u
 meas tran vref_end find vline at=6.99u
 
 * SETTLING TO 2 PERCENT
@@ -84,22 +76,16 @@ meas tran vref_end find vline at=6.99u
 * measure that fails keeps its 7 us sentinel and fails the row.
 let band_ref = abs(iref - iref_end) - 0.02*abs(iref_end)
 let band_n = abs(iunit_n - iunit_n_end) - 0.02*abs(iunit_n_end)
-let band_p = abs(iunit_p - iunit_p_end) - 0.02*abs(iunit_p_end)
 let band_vref = abs(vline - vref_end) - 0.02*abs(vref_end)
 let t_ref = 7u
 let t_n = 7u
-let t_p = 7u
 let t_vref = 7u
 meas tran t_ref when band_ref=0 cross=last
 meas tran t_n when band_n=0 cross=last
-meas tran t_p when band_p=0 cross=last
 meas tran t_vref when band_vref=0 cross=last
 let t_last = t_ref
 if t_n > t_last
   let t_last = t_n
-end
-if t_p > t_last
-  let t_last = t_p
 end
 if t_vref > t_last
   let t_last = t_vref
@@ -113,17 +99,15 @@ meas tran iref_check find iref at=$&t_check
 let iref_ua = iref_check*1e6
 
 * SETTLED LINES
-let line_ua = vector(3)
+let line_ua = vector(2)
 let line_ua[0] = iref_end*1e6
 let line_ua[1] = iunit_n_end*1e6
-let line_ua[2] = iunit_p_end*1e6
-let line_us = vector(4)
+let line_us = vector(3)
 let line_us[0] = (t_ref - trel)*1e6
 let line_us[1] = (t_n - trel)*1e6
-let line_us[2] = (t_p - trel)*1e6
-let line_us[3] = (t_vref - trel)*1e6
-echo settled I_REF, vbn unit, vbp unit in uA: $&line_ua, vref in V: $&vref_end
-echo settling of I_REF, vbn unit, vbp unit, vref in us: $&line_us
+let line_us[2] = (t_vref - trel)*1e6
+echo settled I_REF and vbn unit in uA: $&line_ua, vref in V: $&vref_end
+echo settling of I_REF, vbn unit and vref in us: $&line_us
 print settle_us iref_ua
 .endc
 .end

@@ -1,9 +1,8 @@
 * Stand-in bias for the wake measures: vbn settles last, 1.5 us after release.
 * Power-down is released at 1 us; each line steps to its final level at the time given.
-.subckt bias vdd vss en en_b vbn vbp vref
+.subckt bias vdd vss en en_b vbn vref
 vng ng vss pwl(0 0 1.3u 0 1.301u 0.7)
 vvbn vbn vss pwl(0 0 2.5u 0 2.501u 0.69)
-vvbp vbp vss pwl(0 1.8 1.8u 1.8 1.801u 0.65)
 vvref vref vss pwl(0 0 2.0u 0 2.001u 0.9)
 * nodes that the bench starts from zero
 rpg pg vss 1meg
