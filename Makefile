@@ -1,4 +1,4 @@
-CELLS := pixel cds wta8 strongarm bias drivers
+CELLS := pixel cds wta8 strongarm clip bias drivers
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK_ROOT ?= /opt/pdk
@@ -16,6 +16,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	  -o $(abspath $(@D)) -N $(@F) $*.sch >/dev/null
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# LAYOUT
+# Magic exits 0 even when the script stops on an error, so the GDS is checked for.
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/core.tcl \
+	  </dev/null >build/layout/core.log 2>&1
+	@test -s build/layout/core.gds || { tail -n 20 build/layout/core.log; exit 1; }
+
 # CONTROLLER
 # Icarus image that ngspice's d_cosim loads in the slice benches
 RTL := rtl/spotloc_ctrl.sv benches/lib/spotloc_cosim.sv
@@ -32,18 +42,32 @@ SPOT ?= 3.7
 JOBS ?= $(shell nproc)
 PYTHON ?= /usr/bin/python3
 
-.PHONY: fix measures signoff test clean
-fix: netlist rtl
+.PHONY: fix measures signoff crossings test clean
+fix: netlist rtl layout
 	signoff sim signoff/spotloc.toml fix --corner tt --at spot=$(SPOT)
 
 # the benches' own measures, on stand-in slices with known answers
 measures: rtl
 	$(PYTHON) tests/measures.py
 
-signoff: netlist rtl
+signoff: netlist rtl layout
 	@mkdir -p build
+	signoff run -j $(JOBS) signoff/core.toml | tee build/signoff-core.log
+	@tail -n 1 build/signoff-core.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run -j $(JOBS) signoff/spotloc.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# CROSSINGS
+# The corners where the specification's ranges cross, outside CI.
+# doc/crossings.rst records what build/crossings/*.log held.
+CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+
+crossings: netlist rtl layout
+	@mkdir -p build/crossings
+	signoff sim -j $(JOBS) --out build/crossings/blocks crossings/crossings.toml \
+	  decide fpn wake stab sleep clip --corner $(CROSSINGS) --samples 5 | tee build/crossings/blocks.log
+	signoff sim -j $(JOBS) --out build/crossings/fix crossings/crossings.toml \
+	  fix --corner $(CROSSINGS) --at spot=7.3,7.8 --samples 0 | tee build/crossings/fix.log
 
 test: measures signoff
 

@@ -56,6 +56,13 @@ xcore vdd 0 vbn en_b cmp_clk ine0 ine1 ine2 ine3 ine4 ine5 ine6 ine7 ino0 ino1 i
 .include ../spice/core.spice
 
 .save v(dec) v(y_e) v(y_o) v(vdd)
++ v(win_e0) v(win_e1) v(win_e2) v(win_e3) v(win_e4) v(win_e5) v(win_e6) v(win_e7)
++ v(win_o0) v(win_o1) v(win_o2) v(win_o3) v(win_o4) v(win_o5) v(win_o6) v(win_o7)
++ v(xcore.xwta_even.tail) v(xcore.xwta_odd.tail)
++ v(xcore.xwta_even.sense0) v(xcore.xwta_even.sense1) v(xcore.xwta_even.sense2) v(xcore.xwta_even.sense3)
++ v(xcore.xwta_even.sense4) v(xcore.xwta_even.sense5) v(xcore.xwta_even.sense6) v(xcore.xwta_even.sense7)
++ v(xcore.xwta_odd.sense0) v(xcore.xwta_odd.sense1) v(xcore.xwta_odd.sense2) v(xcore.xwta_odd.sense3)
++ v(xcore.xwta_odd.sense4) v(xcore.xwta_odd.sense5) v(xcore.xwta_odd.sense6) v(xcore.xwta_odd.sense7)
 .control
 * The step is held to 0.5 ns because at 2 ns the latch decision picked up an offset of several mV.
 tran 1n 2.65u 0 0.5n
@@ -68,5 +75,86 @@ meas tran vdd_now find v(vdd) at=2.6u
 let correct = (dec_first gt vdd_now/2) + (dec_second lt vdd_now/2)
 let diff_mv = 1000*(yo_before-ye_before)
 print correct diff_mv
+
+* DETECTORS AND TAILS BEFORE THE FIRST DECISION
+* Each detector node against the line inverter's nominal trip at half the
+* supply: a hot line's node must sit high above it and every other one low.
+let half = vdd_now / 2
+let hot = vector(16)
+let sense = vector(16)
+meas tran tail_even find v(xcore.xwta_even.tail) at=1.045u
+meas tran tail_odd find v(xcore.xwta_odd.tail) at=1.045u
+meas tran line_e0 find v(win_e0) at=1.045u
+meas tran line_e1 find v(win_e1) at=1.045u
+meas tran line_e2 find v(win_e2) at=1.045u
+meas tran line_e3 find v(win_e3) at=1.045u
+meas tran line_e4 find v(win_e4) at=1.045u
+meas tran line_e5 find v(win_e5) at=1.045u
+meas tran line_e6 find v(win_e6) at=1.045u
+meas tran line_e7 find v(win_e7) at=1.045u
+meas tran line_o0 find v(win_o0) at=1.045u
+meas tran line_o1 find v(win_o1) at=1.045u
+meas tran line_o2 find v(win_o2) at=1.045u
+meas tran line_o3 find v(win_o3) at=1.045u
+meas tran line_o4 find v(win_o4) at=1.045u
+meas tran line_o5 find v(win_o5) at=1.045u
+meas tran line_o6 find v(win_o6) at=1.045u
+meas tran line_o7 find v(win_o7) at=1.045u
+meas tran sense_e0 find v(xcore.xwta_even.sense0) at=1.045u
+meas tran sense_e1 find v(xcore.xwta_even.sense1) at=1.045u
+meas tran sense_e2 find v(xcore.xwta_even.sense2) at=1.045u
+meas tran sense_e3 find v(xcore.xwta_even.sense3) at=1.045u
+meas tran sense_e4 find v(xcore.xwta_even.sense4) at=1.045u
+meas tran sense_e5 find v(xcore.xwta_even.sense5) at=1.045u
+meas tran sense_e6 find v(xcore.xwta_even.sense6) at=1.045u
+meas tran sense_e7 find v(xcore.xwta_even.sense7) at=1.045u
+meas tran sense_o0 find v(xcore.xwta_odd.sense0) at=1.045u
+meas tran sense_o1 find v(xcore.xwta_odd.sense1) at=1.045u
+meas tran sense_o2 find v(xcore.xwta_odd.sense2) at=1.045u
+meas tran sense_o3 find v(xcore.xwta_odd.sense3) at=1.045u
+meas tran sense_o4 find v(xcore.xwta_odd.sense4) at=1.045u
+meas tran sense_o5 find v(xcore.xwta_odd.sense5) at=1.045u
+meas tran sense_o6 find v(xcore.xwta_odd.sense6) at=1.045u
+meas tran sense_o7 find v(xcore.xwta_odd.sense7) at=1.045u
+let hot[0] = line_e0 gt half
+let hot[1] = line_e1 gt half
+let hot[2] = line_e2 gt half
+let hot[3] = line_e3 gt half
+let hot[4] = line_e4 gt half
+let hot[5] = line_e5 gt half
+let hot[6] = line_e6 gt half
+let hot[7] = line_e7 gt half
+let hot[8] = line_o0 gt half
+let hot[9] = line_o1 gt half
+let hot[10] = line_o2 gt half
+let hot[11] = line_o3 gt half
+let hot[12] = line_o4 gt half
+let hot[13] = line_o5 gt half
+let hot[14] = line_o6 gt half
+let hot[15] = line_o7 gt half
+let sense[0] = sense_e0
+let sense[1] = sense_e1
+let sense[2] = sense_e2
+let sense[3] = sense_e3
+let sense[4] = sense_e4
+let sense[5] = sense_e5
+let sense[6] = sense_e6
+let sense[7] = sense_e7
+let sense[8] = sense_o0
+let sense[9] = sense_o1
+let sense[10] = sense_o2
+let sense[11] = sense_o3
+let sense[12] = sense_o4
+let sense[13] = sense_o5
+let sense[14] = sense_o6
+let sense[15] = sense_o7
+let hot_lines = 16 * mean(hot)
+let high_min = vecmin(sense * hot + vdd_now * (1 - hot))
+let low_max = vecmax(sense * (1 - hot))
+let detector_margin_v = high_min - half
+if half - low_max lt detector_margin_v
+  let detector_margin_v = half - low_max
+end
+print hot_lines detector_margin_v tail_even tail_odd
 .endc
 .end

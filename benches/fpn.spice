@@ -31,7 +31,7 @@ xslice vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 + en rst sel smp az cmp_clk
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec slice
++ dec clip slice
 
 * RESET LEAKAGE
 * two pixels held in exposure with pd forced 0.1 V and 0.4 V below vdd;
@@ -57,10 +57,6 @@ rsmp smp_s smp 1k
 raz az_s az 1k
 rclk clk_s cmp_clk 1k
 
-* SR LATCH STATE
-* The operating point leaves the comparator's SR latch at its balance point,
-* and the transient then stalls where it falls out of it; start it holding dec = 0.
-.ic v(xslice.xcore.xcmp.q)=0 v(xslice.xcore.xcmp.q_b)={vdd}
 
 * RUN
 .control

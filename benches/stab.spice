@@ -21,7 +21,7 @@ xpix vdd 0 pd rst_b sel col pixel
 xc vdd 0 col out vref vbn smp smp_b az az_b en_b cds
 
 * WINNER-TAKE-ALL INPUT
-xma vdd out wsrc 0 sky130_fd_pr__nfet_01v8_lvt W=32 L=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xma vdd out wsrc 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 vwsrc wsrc 0 0.45
 xwire out 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
@@ -51,10 +51,12 @@ vclk cmp_clk 0 0
 vwin in0 0 dc {vdd/2+0.3} ac 1
 vrest in1 0 {vdd/2}
 
-* WTA WITH THE COMPARATOR INPUT AS LOAD
-xwta vdd 0 vbn en_b in0 in1 in1 in1 in1 in1 in1 in1 y w0 w1 w2 w3 w4 w5 w6 w7 wta8
+* CORE WITH THE COMPARATOR INPUT AS LOAD
+* The even winner-take-all is the loop under test. The odd inputs sit together
+* 0.3 V above vref, so y_o rests there as the comparator's other input.
 vother other 0 {vdd/2+0.3}
-xcmp vdd 0 cmp_clk y other dec strongarm
+xcore vdd 0 vbn en_b cmp_clk in0 in1 in1 in1 in1 in1 in1 in1 other other other other other other other other
++ y y_o w0 w1 w2 w3 w4 w5 w6 w7 v0 v1 v2 v3 v4 v5 v6 v7 dec core
 
 .control
 * CDS LOOP, AUTOZERO AND AMPLIFY

@@ -17,6 +17,7 @@ module spotloc_ctrl #(
   input  logic [7:0] win_e,
   input  logic [7:0] win_o,
   input  logic       dec,
+  input  logic       clip,   // a winner-take-all's winner near the top of its range
   output logic       en,
   output logic       rst,
   output logic       sel,
@@ -26,7 +27,8 @@ module spotloc_ctrl #(
   output logic [4:0] n_i,
   output logic       valid,
   output logic       busy,
-  output logic       error
+  output logic       error,
+  output logic       bright  // the last fix ended with a clipped winner
 );
 
   localparam logic [4:0] ErrorCode = 5'd31;
@@ -78,6 +80,7 @@ module spotloc_ctrl #(
       n_i      <= '0;
       valid    <= 1'b0;
       error    <= 1'b0;
+      bright   <= 1'b0;
     end else begin
       count <= count + 7'd1;
       case (state)
@@ -88,6 +91,7 @@ module spotloc_ctrl #(
             fast_fix <= fast;
             valid    <= 1'b0;
             error    <= 1'b0;
+            bright   <= 1'b0;
           end
         end
         WAKE: if (count == 7'(WakeClocks - 1)) begin
@@ -110,11 +114,14 @@ module spotloc_ctrl #(
           state <= LATCH;
           count <= '0;
         end
+        // A clipped winner no longer follows its pixel, so neither n_C nor
+        // delta can be trusted, and the fix ends in error as when no line is hot.
         LATCH: begin
-          state <= SLEEP;
-          count <= '0;
-          valid <= 1'b1;
-          if (code_e[3] && code_o[3]) begin
+          state  <= SLEEP;
+          count  <= '0;
+          valid  <= 1'b1;
+          bright <= clip;
+          if (code_e[3] && code_o[3] && !clip) begin
             n_i   <= {n_c, delta};
             error <= 1'b0;
           end else begin

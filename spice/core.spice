@@ -8,6 +8,6 @@ xwta_odd vdd vss vbn en_b ino0 ino1 ino2 ino3 ino4 ino5 ino6 ino7 y_o
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 wta8
 
 * COMPARATOR
-xcmp vdd vss cmp_clk y_o y_e dec strongarm
+xcmp vdd vss cmp_clk en_b y_o y_e dec strongarm
 
 .ends

@@ -2,12 +2,12 @@
 + en rst sel smp az cmp_clk
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec
++ dec clip
 
 * CONTROL BUFFERS AND BIAS
 xdrivers vdd vss en rst sel smp az cmp_clk
 + en_int en_b rst_b sel_int smp_int smp_b az_int az_b cmp_clk_int drivers
-xbias vdd vss en_int en_b vbn vbp vref bias
+xbias vdd vss en_int en_b vbn vref bias
 
 * PIXELS AND CDS
 xpixel0 vdd vss pd0 rst_b sel_int col0 pixel
@@ -51,5 +51,8 @@ xcore vdd vss vbn en_b cmp_clk_int
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
 + dec core
+
+* CLIPPED-WINNER FLAG
+xclip vdd vss vbn en_b y_e y_o clip clip
 
 .ends slice

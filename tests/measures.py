@@ -13,29 +13,53 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # or None for a run that must fail
 CASES = [
     ("fix_right_bin", "fix", "slice_bin4", {"spot": 2.2},
-     {"n_code": (4, 0), "ideal_bin": (4, 0), "bin_error": (0, 0), "t_fix_us": (13.7, 0.01), "p_active_mw": (0.18, 0.002),
-      "hot_even": (1, 0), "hot_odd": (1, 0), "y_diff_mv": (50, 0.01), "cds_peak": (1.25, 0.001), "col_reset": (1.0, 0.001),
-      "tail_even": (0.40, 0.001), "tail_odd": (0.45, 0.001), "detector_margin_v": (0.80, 0.001)}),
-    ("fix_wrong_bin", "fix", "slice_bin4", {"spot": 3.7}, {"n_code": (4, 0), "ideal_bin": (7, 0), "bin_error": (3, 0)}),
-    ("fix_delta", "fix", "slice_bin6", {"spot": 3.2}, {"n_code": (6, 0), "ideal_bin": (6, 0), "bin_error": (0, 0), "cds_peak": (1.30, 0.001),
-      "detector_margin_v": (-0.85, 0.001)}),
+     {"n_code": (4, 0), "ideal_bin": (4, 0), "bin_error": (0, 0), "silent_miss": (0, 0), "bright_flag": (0, 0), "t_fix_us": (13.7, 0.01), "p_active_mw": (0.18, 0.002),
+      "hot_even": (1, 0), "hot_odd": (1, 0), "y_diff_mv": (50, 0.01), "cds_peak": (1.25, 0.001), "col_reset": (1.0, 0.001)}),
+    ("fix_wrong_bin", "fix", "slice_bin4", {"spot": 3.7}, {"n_code": (4, 0), "ideal_bin": (7, 0), "bin_error": (3, 0),
+      "silent_miss": (1, 0)}),
+    ("fix_one_bin_off", "fix", "slice_bin4", {"spot": 2.6}, {"n_code": (4, 0), "ideal_bin": (5, 0), "bin_error": (1, 0),
+      "silent_miss": (0, 0)}),
+    ("fix_delta", "fix", "slice_bin6", {"spot": 3.2}, {"n_code": (6, 0), "ideal_bin": (6, 0), "bin_error": (0, 0), "cds_peak": (1.30, 0.001)}),
     ("fast_exposure", "fast", "slice_bin6", {"spot": 3.2}, {"n_code": (6, 0), "bin_error": (0, 0), "t_fix_us": (8.7, 0.01)}),
-    ("fix_no_line", "fix", "slice_dark", {"spot": 3.2}, {"n_code": (31, 0), "error_flag": (1, 0), "bin_error": (25, 0), "hot_even": (0, 0),
-      "detector_margin_v": (-0.85, 0.001)}),
+    ("fix_clipped", "fix", "slice_bright", {"spot": 2.2}, {"n_code": (31, 0), "error_flag": (1, 0), "bright_flag": (1, 0),
+      "bin_error": (27, 0), "silent_miss": (0, 0)}),
+    ("fix_no_line", "fix", "slice_dark", {"spot": 3.2}, {"n_code": (31, 0), "error_flag": (1, 0), "bin_error": (25, 0),
+      "silent_miss": (0, 0), "hot_even": (0, 0)}),
     ("fix_no_controller", "fix", "slice_bin4", {"spot": 2.2, "image": "build/rtl/missing.vvp"}, None),
     ("fpn_known_spread", "fpn", "slice_fpn", {}, {"az_offset_mv": (3, 0.01), "signal_mv": (300, 0.01), "fpn_mv": (2, 0.01),
       "sel_vds_mv": (5, 0.01), "reset_leak_pa_01": (100, 0.1), "reset_leak_pa_04": (400, 0.1)}),
     ("fpn_missing_output", "fpn", "slice_fpn", {"drop": "vout7 "}, None),
     ("fpn_no_exposure", "fpn", "slice_fpn_dark", {}, {"signal_mv": (0, 0.01), "fpn_mv": None}),
+    ("decide_low_side", "decide", "core_decide", {}, {"correct": (2, 0), "diff_mv": (15, 0.01), "hot_lines": (2, 0),
+      "detector_margin_v": (0.60, 0.001), "tail_even": (0.50, 0.001), "tail_odd": (0.55, 0.001)}),
+    ("decide_weak_line", "decide", "core_decide_weak", {}, {"correct": (2, 0), "detector_margin_v": (0.30, 0.001)}),
+    ("decide_swapped_sign", "decide", "core_decide", {"step": -0.015}, {"correct": (0, 0), "diff_mv": (-15, 0.01)}),
+    ("decide_no_decision", "decide", "core_decide", {"drop": "bdec "}, None),
+    ("offset_positive", "offset", "core_offset", {}, {"offset_mv": (2.5, 0.01), "comparator_mv": (3.495, 0.01),
+      "wta_mv": (1.0, 0.01)}),
+    ("offset_negative", "offset", "core_offset_negative", {}, {"offset_mv": (-5.5, 0.01), "comparator_mv": (-4.505, 0.01),
+      "wta_mv": (1.0, 0.01)}),
+    ("offset_out_of_range", "offset", "core_offset_negative", {"span": 0.008}, None),
+    ("offset_missing_decision", "offset", "core_offset", {"drop": "bdec "}, None),
+    ("dark_one_line", "dark", "core_dark", {}, {"hot_even": (0, 0), "hot_odd": (1, 0), "hot_lines": (1, 0)}),
+    ("dark_missing_line", "dark", "core_dark", {"drop": "ro5 "}, None),
+    ("clip_even_first", "clip", "core_clip", {}, {"trip_even_v": (1.351, 0.0015), "trip_odd_v": (1.401, 0.0015),
+      "vds_even_mv": (49, 1.5), "vds_odd_mv": (99, 1.5), "clip_vds_mv": (49, 1.5), "trip_above_vref_v": (0.451, 0.0015)}),
+    ("clip_odd_first", "clip", "core_clip_swapped", {}, {"trip_even_v": (1.401, 0.0015), "trip_odd_v": (1.351, 0.0015),
+      "vds_even_mv": (99, 1.5), "vds_odd_mv": (49, 1.5), "clip_vds_mv": (49, 1.5), "trip_above_vref_v": (0.451, 0.0015)}),
+    ("clip_never_trips", "clip", "core_clip", {"drop": "bflag "}, None),
     ("wake_vbn_last", "wake", "bias_vbn_last", {}, {"settle_us": (1.5, 0.01)}),
     ("wake_vref_last", "wake", "bias_vref_last", {}, {"settle_us": (1.2, 0.01)}),
     ("wake_late_start", "wake", "bias_late_start", {}, {"settle_us": (2.5, 0.01), "iref_ua": (0, 0.001)}),
     ("wake_dead_reference", "wake", "bias_vbn_last", {"drop": "vng "}, {"iref_ua": (0, 0.001)}),
     ("wake_missing_drivers", "wake", "bias_vbn_last", {"drop": ".subckt drivers"}, None),
     ("sleep_known_loads", "sleep", "sleep_loads", {},
-     {"i_sleep_ua": (1.0, 0.001), "pixels_ua": (1.6, 0.001), "cds_ua": (0.8, 0.001), "core_ua": (0.5, 0.001),
+     {"i_sleep_ua": (1.0, 0.001), "pixels_ua": (1.6, 0.001), "cds_ua": (0.8, 0.001), "core_ua": (0.5, 0.001), "clip_ua": (0.25, 0.001),
       "bias_ua": (1.0, 0.001), "drivers_ua": (2.0, 0.001)}),
 ]
+
+
+CORE_BENCHES = ("decide", "offset", "dark", "clip")
 
 
 def deck(bench, stand_in, parameters, folder):
@@ -44,6 +68,8 @@ def deck(bench, stand_in, parameters, folder):
     image = ROOT / parameters.get("image", "build/rtl/spotloc_cosim.vvp")
     body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", str(image))
     body = body.replace(".include ../spice/slice.spice", f".include {ROOT}/tests/cases/{stand_in}.spice")
+    if bench in CORE_BENCHES:
+        body = body.replace(".include ../spice/core.spice", f".include {ROOT}/tests/cases/{stand_in}.spice")
     body = body.replace(".include ../spice/core.spice\n", "")
     body = re.sub(r"(?m)^\.include lib/(\S+)", lambda match: (ROOT / "benches/lib" / match[1]).read_text(), body)
     body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", str(image))

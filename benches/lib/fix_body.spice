@@ -25,7 +25,7 @@ xslice vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd
 + en rst sel smp az cmp_clk
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec slice
++ dec clip slice
 
 * CONTROLLER
 * clock, reset and start from the host, through bridges
@@ -52,14 +52,15 @@ xload_o5 win_o5 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_o6 win_o6 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_o7 win_o7 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_dec dec 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xload_clip clip 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 asense [win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
-+ win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec] [we0_d we1_d we2_d we3_d we4_d we5_d we6_d we7_d
-+ wo0_d wo1_d wo2_d wo3_d wo4_d wo5_d wo6_d wo7_d dec_d] sense
++ win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec clip] [we0_d we1_d we2_d we3_d we4_d we5_d we6_d we7_d
++ wo0_d wo1_d wo2_d wo3_d wo4_d wo5_d wo6_d wo7_d dec_d clip_d] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
 actrl [clk_d reset_d start_d fast_d we7_d we6_d we5_d we4_d we3_d we2_d we1_d we0_d
-+ wo7_d wo6_d wo5_d wo4_d wo3_d wo2_d wo1_d wo0_d dec_d]
-+ [en_d rst_d sel_d smp_d az_d cmp_clk_d n4_d n3_d n2_d n1_d n0_d valid_d busy_d error_d] controller
++ wo7_d wo6_d wo5_d wo4_d wo3_d wo2_d wo1_d wo0_d dec_d clip_d]
++ [en_d rst_d sel_d smp_d az_d cmp_clk_d n4_d n3_d n2_d n1_d n0_d valid_d busy_d error_d bright_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spotloc_cosim.vvp"]
 
 * controller lines to the slice's drivers: 2 ns edges through 1 kOhm
@@ -77,7 +78,7 @@ raz az_o az 1k
 rcmp_clk cmp_clk_o cmp_clk 1k
 
 * result lines, read only by the measures
-aresult [n4_d n3_d n2_d n1_d n0_d valid_d error_d] [n4 n3 n2 n1 n0 valid error] drive_low
+aresult [n4_d n3_d n2_d n1_d n0_d valid_d error_d bright_d] [n4 n3 n2 n1 n0 valid error bright] drive_low
 rn4 n4 0 1meg
 rn3 n3 0 1meg
 rn2 n2 0 1meg
@@ -85,6 +86,7 @@ rn1 n1 0 1meg
 rn0 n0 0 1meg
 rvalid valid 0 1meg
 rerror error 0 1meg
+rbright bright 0 1meg
 
 * PIXELS HELD IN RESET
 * The bridges give 0 V at the operating point, so the reset line is low there
@@ -92,19 +94,13 @@ rerror error 0 1meg
 * as after sleep.
 .ic v(pd0)={vdd} v(pd1)={vdd} v(pd2)={vdd} v(pd3)={vdd} v(pd4)={vdd} v(pd5)={vdd} v(pd6)={vdd} v(pd7)={vdd} v(pd8)={vdd} v(pd9)={vdd} v(pd10)={vdd} v(pd11)={vdd} v(pd12)={vdd} v(pd13)={vdd} v(pd14)={vdd} v(pd15)={vdd}
 
-* SR LATCH STATE
-* The operating point leaves the comparator's SR latch at its balance point,
-* and the transient then stalls where it falls out of it; start it holding dec = 0.
-.ic v(xslice.xcore.xcmp.q)=0 v(xslice.xcore.xcmp.q_b)={vdd}
-
 * RUN
 * 15 us holds one fix. A 10 ns largest step is enough for the 44 mV or more
 * that the comparator sees at these positions; 15 mV decisions are the decide
 * bench's, which steps at 0.5 ns.
 .control
-save xslice.xcore.xwta_even.sense0 xslice.xcore.xwta_odd.sense0 xslice.xcore.xwta_even.sense1 xslice.xcore.xwta_odd.sense1 xslice.xcore.xwta_even.sense2 xslice.xcore.xwta_odd.sense2 xslice.xcore.xwta_even.sense3 xslice.xcore.xwta_odd.sense3 xslice.xcore.xwta_even.sense4 xslice.xcore.xwta_odd.sense4 xslice.xcore.xwta_even.sense5 xslice.xcore.xwta_odd.sense5 xslice.xcore.xwta_even.sense6 xslice.xcore.xwta_odd.sense6 xslice.xcore.xwta_even.sense7 xslice.xcore.xwta_odd.sense7
-save vdd en valid error n0 n1 n2 n3 n4 spot_value i(vsupply)
-save win_e0 win_o0 win_e1 win_o1 win_e2 win_o2 win_e3 win_o3 win_e4 win_o4 win_e5 win_o5 win_e6 win_o6 win_e7 win_o7 xslice.y_e xslice.y_o xslice.col0 xslice.xcore.xwta_even.tail xslice.xcore.xwta_odd.tail xslice.out0 xslice.out1 xslice.out2 xslice.out3 xslice.out4 xslice.out5 xslice.out6 xslice.out7 xslice.out8 xslice.out9 xslice.out10 xslice.out11 xslice.out12 xslice.out13 xslice.out14 xslice.out15
+save vdd en valid error bright n0 n1 n2 n3 n4 spot_value i(vsupply)
+save win_e0 win_o0 win_e1 win_o1 win_e2 win_o2 win_e3 win_o3 win_e4 win_o4 win_e5 win_o5 win_e6 win_o6 win_e7 win_o7 xslice.y_e xslice.y_o xslice.col0 xslice.out0 xslice.out1 xslice.out2 xslice.out3 xslice.out4 xslice.out5 xslice.out6 xslice.out7 xslice.out8 xslice.out9 xslice.out10 xslice.out11 xslice.out12 xslice.out13 xslice.out14 xslice.out15
 tran 1n 15u 0 10n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_valid when v(valid)=0.9 rise=1
@@ -117,6 +113,7 @@ meas tran bit2 find v(n2) at=14.9u
 meas tran bit3 find v(n3) at=14.9u
 meas tran bit4 find v(n4) at=14.9u
 meas tran flag find v(error) at=14.9u
+meas tran clipped find v(bright) at=14.9u
 let half = supply / 2
 let n_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
 let ideal_bin = floor(2 * spot)
@@ -124,9 +121,11 @@ let ideal_bin = floor(2 * spot)
 let late = t_valid gt 14.8e-6
 let bin_error = abs(n_code - ideal_bin) + 32 * late
 let error_flag = flag gt half
+let silent_miss = (bin_error gt 1) * (1 - error_flag)
+let bright_flag = clipped gt half
 let t_fix_us = (t_valid - t_en) * 1e6
 let p_active_mw = -charge * supply / (t_valid - t_en) * 1e3
-print n_code ideal_bin error_flag bin_error t_fix_us p_active_mw
+print n_code ideal_bin error_flag bright_flag bin_error silent_miss t_fix_us p_active_mw
 
 * LEVELS AT THE END OF HOLD AND OF RESET
 * the winner-take-alls have settled 0.35 us before valid; reset ends 2.5 us after en
@@ -134,8 +133,6 @@ let t_hold = t_valid - 350n
 let t_reset = t_en + 2.45u
 meas tran y_even find v(xslice.y_e) at=$&t_hold
 meas tran y_odd find v(xslice.y_o) at=$&t_hold
-meas tran tail_even find v(xslice.xcore.xwta_even.tail) at=$&t_hold
-meas tran tail_odd find v(xslice.xcore.xwta_odd.tail) at=$&t_hold
 meas tran col_reset find v(xslice.col0) at=$&t_reset
 meas tran line_e0 find v(win_e0) at=$&t_hold
 meas tran line_e1 find v(win_e1) at=$&t_hold
@@ -204,67 +201,10 @@ let outs[12] = cds12
 let outs[13] = cds13
 let outs[14] = cds14
 let outs[15] = cds15
-meas tran sense_e0 find v(xslice.xcore.xwta_even.sense0) at=$&t_hold
-meas tran sense_e1 find v(xslice.xcore.xwta_even.sense1) at=$&t_hold
-meas tran sense_e2 find v(xslice.xcore.xwta_even.sense2) at=$&t_hold
-meas tran sense_e3 find v(xslice.xcore.xwta_even.sense3) at=$&t_hold
-meas tran sense_e4 find v(xslice.xcore.xwta_even.sense4) at=$&t_hold
-meas tran sense_e5 find v(xslice.xcore.xwta_even.sense5) at=$&t_hold
-meas tran sense_e6 find v(xslice.xcore.xwta_even.sense6) at=$&t_hold
-meas tran sense_e7 find v(xslice.xcore.xwta_even.sense7) at=$&t_hold
-meas tran sense_o0 find v(xslice.xcore.xwta_odd.sense0) at=$&t_hold
-meas tran sense_o1 find v(xslice.xcore.xwta_odd.sense1) at=$&t_hold
-meas tran sense_o2 find v(xslice.xcore.xwta_odd.sense2) at=$&t_hold
-meas tran sense_o3 find v(xslice.xcore.xwta_odd.sense3) at=$&t_hold
-meas tran sense_o4 find v(xslice.xcore.xwta_odd.sense4) at=$&t_hold
-meas tran sense_o5 find v(xslice.xcore.xwta_odd.sense5) at=$&t_hold
-meas tran sense_o6 find v(xslice.xcore.xwta_odd.sense6) at=$&t_hold
-meas tran sense_o7 find v(xslice.xcore.xwta_odd.sense7) at=$&t_hold
-let senses = vector(16)
-let hot_lines = vector(16)
-let senses[0] = sense_e0
-let senses[8] = sense_o0
-let hot_lines[0] = line_e0 gt half
-let hot_lines[8] = line_o0 gt half
-let senses[1] = sense_e1
-let senses[9] = sense_o1
-let hot_lines[1] = line_e1 gt half
-let hot_lines[9] = line_o1 gt half
-let senses[2] = sense_e2
-let senses[10] = sense_o2
-let hot_lines[2] = line_e2 gt half
-let hot_lines[10] = line_o2 gt half
-let senses[3] = sense_e3
-let senses[11] = sense_o3
-let hot_lines[3] = line_e3 gt half
-let hot_lines[11] = line_o3 gt half
-let senses[4] = sense_e4
-let senses[12] = sense_o4
-let hot_lines[4] = line_e4 gt half
-let hot_lines[12] = line_o4 gt half
-let senses[5] = sense_e5
-let senses[13] = sense_o5
-let hot_lines[5] = line_e5 gt half
-let hot_lines[13] = line_o5 gt half
-let senses[6] = sense_e6
-let senses[14] = sense_o6
-let hot_lines[6] = line_e6 gt half
-let hot_lines[14] = line_o6 gt half
-let senses[7] = sense_e7
-let senses[15] = sense_o7
-let hot_lines[7] = line_e7 gt half
-let hot_lines[15] = line_o7 gt half
-* detector nodes against the inverter's nominal trip at half the supply
-let detector_high_min = vecmin(senses * hot_lines + supply * (1 - hot_lines))
-let detector_low_max = vecmax(senses * (1 - hot_lines))
-let margins = vector(2)
-let margins[0] = detector_high_min - half
-let margins[1] = half - detector_low_max
-let detector_margin_v = vecmin(margins)
 let hot_even = 8 * mean(lines_e gt half)
 let hot_odd = 8 * mean(lines_o gt half)
 let y_diff_mv = (y_odd - y_even) * 1e3
 let cds_peak = vecmax(outs)
-print hot_even hot_odd y_diff_mv cds_peak detector_margin_v
+print hot_even hot_odd y_diff_mv cds_peak
 .endc
 

@@ -2,31 +2,33 @@
 `timescale 1ns / 1ps
 
 module spotloc_cosim (
-  input  logic [20:0] din,   // clk reset start fast win_e[7:0] win_o[7:0] dec
-  output logic [13:0] dout   // en rst sel smp az cmp_clk n_i[4:0] valid busy error
+  input  logic [21:0] din,   // clk reset start fast win_e[7:0] win_o[7:0] dec clip
+  output logic [14:0] dout   // en rst sel smp az cmp_clk n_i[4:0] valid busy error bright
 );
 
-  logic [13:0] lines;
+  logic [14:0] lines;
   logic        start_up;
 
   spotloc_ctrl ctrl (
-    .clk    (din[20]),
-    .rst_n  (~din[19]),
-    .start  (din[18]),
-    .fast   (din[17]),
-    .win_e  (din[16:9]),
-    .win_o  (din[8:1]),
-    .dec    (din[0]),
-    .en     (lines[13]),
-    .rst    (lines[12]),
-    .sel    (lines[11]),
-    .smp    (lines[10]),
-    .az     (lines[9]),
-    .cmp_clk(lines[8]),
-    .n_i    (lines[7:3]),
-    .valid  (lines[2]),
-    .busy   (lines[1]),
-    .error  (lines[0])
+    .clk    (din[21]),
+    .rst_n  (~din[20]),
+    .start  (din[19]),
+    .fast   (din[18]),
+    .win_e  (din[17:10]),
+    .win_o  (din[9:2]),
+    .dec    (din[1]),
+    .clip   (din[0]),
+    .en     (lines[14]),
+    .rst    (lines[13]),
+    .sel    (lines[12]),
+    .smp    (lines[11]),
+    .az     (lines[10]),
+    .cmp_clk(lines[9]),
+    .n_i    (lines[8:4]),
+    .valid  (lines[3]),
+    .busy   (lines[2]),
+    .error  (lines[1]),
+    .bright (lines[0])
   );
 
   // OUTPUT START

@@ -6,7 +6,7 @@
 + en rst sel smp az cmp_clk
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec
++ dec clip
 
 re0 win_e0 vss 10k
 re1 win_e1 vdd 10k
@@ -25,8 +25,8 @@ ro5 win_o5 vss 10k
 ro6 win_o6 vss 10k
 ro7 win_o7 vss 10k
 rdec dec vss 10k
+rclip clip vss 10k
 * levels for the diagnostic measures
-xcore vss stand_in_core
 xlevels vss y_e y_o col0 stand_in_levels
 xouts vss out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 outs_peak5
 rload vdd vss 18k

@@ -9,7 +9,7 @@
 + en rst sel smp az cmp_clk
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec
++ dec clip
 
 vvref vref vss 0.9
 vout0 out0 vss pwl(0 0.9 3.0u 0.903 3.3u 0.903 13.0u 1.202)
@@ -45,9 +45,9 @@ ro5 win_o5 vss 10k
 ro6 win_o6 vss 10k
 ro7 win_o7 vss 10k
 rdec dec vss 10k
+rclip clip vss 10k
 vcol0 col0 vss 1.0
 xpixel0 vss stand_in_select
-xcore vss stand_in_core
 .ends slice
 
 .subckt stand_in_select vss

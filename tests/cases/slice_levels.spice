@@ -1,43 +1,7 @@
 * Parts of the stand-in slices for the fix tests. Inside a stand-in slice they give
 * the nodes that the diagnostic measures read: y_e 1.100 V and y_o 1.150 V (50 mV
-* apart), winner-take-all tails at 0.40 and 0.45 V, col0 at 1.0 V, and CDS outputs
-* at 1.0 V but for one peak (pixel 5 at 1.25 V, or pixel 12 at 1.30 V). Detector
-* nodes sit at 0.05 V but for even 1 at 1.75 V, odd 1 at 1.70 V and odd 0 at 0.10 V.
-.subckt stand_in_core vss
-xcmp vss stand_in_comparator
-xwta_even vss stand_in_wta_even
-xwta_odd vss stand_in_wta_odd
-.ends stand_in_core
-
-.subckt stand_in_comparator vss
-rq q vss 1meg
-rq_b q_b vss 1meg
-.ends stand_in_comparator
-
-.subckt stand_in_wta_even vss
-vtail tail vss 0.4
-vsense0 sense0 vss 0.05
-vsense1 sense1 vss 1.75
-vsense2 sense2 vss 0.05
-vsense3 sense3 vss 0.05
-vsense4 sense4 vss 0.05
-vsense5 sense5 vss 0.05
-vsense6 sense6 vss 0.05
-vsense7 sense7 vss 0.05
-.ends stand_in_wta_even
-
-.subckt stand_in_wta_odd vss
-vtail tail vss 0.45
-vsense0 sense0 vss 0.1
-vsense1 sense1 vss 1.7
-vsense2 sense2 vss 0.05
-vsense3 sense3 vss 0.05
-vsense4 sense4 vss 0.05
-vsense5 sense5 vss 0.05
-vsense6 sense6 vss 0.05
-vsense7 sense7 vss 0.05
-.ends stand_in_wta_odd
-
+* apart), col0 at 1.0 V, and CDS outputs at 1.0 V but for one peak (pixel 5 at
+* 1.25 V, or pixel 12 at 1.30 V).
 .subckt stand_in_levels vss y_e y_o col0
 vy_e y_e vss 1.1
 vy_o y_o vss 1.15
