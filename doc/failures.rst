@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives a failure met while the first-cut slice was designed, its cause and the fix that is now in the design. Unless a note names a bench of the project, its figures come from the block decks that were run while the cell was designed, at the corner named, and those decks are not kept in the project.
+Each note gives a failure met while the slice was designed, its cause and the fix that is now in the design. Unless a note names a bench of the project, its figures come from the block decks that were run while the cell was designed, at the corner named, and those decks are not kept in the project.
 
 Pixel and CDS
 -------------
@@ -67,7 +67,37 @@ Trapezoidal drift
    With trapezoidal integration and a 5 ns maximum step, long-channel currents at constant bias drifted by 0.5 to 4 % over microseconds, which looked like a slow creep of I_REF and a 100 nA start-up current after start-up. The wake bench integrates with gear.
 
 Slow bias lines
-   While the start-up leg sensed the core node, its kick ended after about 40 ns, and the 1.6 pF vbn line then slewed on 3 uA for about 0.3 us (vbp followed at 0.52 us at ss_cold). The leg now senses vbn, so the kick lasts until the line is charged. vbn settles in 0.24 us and vbp in 0.37 us at ss_cold.
+   While the start-up leg sensed the core node, its kick ended after about 40 ns, and the 1.6 pF vbn line then slewed on 3 uA for about 0.3 us. The leg now senses vbn, so the kick lasts until the line is charged. vbn settles in 0.24 us at ss_cold.
+
+Unused vbp line
+   The first cut made a pfet bias line vbp that no block used, and its leg drew a unit current. The leg, its power-down switch and the port are gone.
 
 I_REF mismatch
    With K=4 and L=2 pfets in weak inversion, I_REF had a sigma of 8 % at ss_cold and fell to 3.9 uA in 30 samples. The core is now K=8 with L=4 pfets in strong inversion, and the sigma is 4 %, with a lowest sample of 4.6 uA.
+
+Core offset and strong light
+----------------------------
+
+Core offset at the budget
+   The offset bench (one winner ramped against the other, comparator clocked at 10 MHz) gave a sigma of 3.3 mV at tt over 20 samples, 2.4 mV from the winner-take-alls and 2.1 mV from the comparator, against the 3 mV that leaves 5 sigma to the 15 mV row. M_A and M_F went from 32 to 64 um2 (W=64 L=1 in four fingers) and the comparator's input pair from 10 to 40 um2 (W=10 L=4 in two fingers, common centroid). On the schematic that gave 2.3 to 2.4 mV at the three corners. Doubling the pair alone, to 20 um2, gave 3.1 mV, because the winner-take-alls dominated.
+
+Glitch read as a decision
+   The first offset bench took the first rising edge of dec as the trip. dec spikes for about a nanosecond at some clock edges while the latch nodes ring, and the same sample read -19.5 mV under signoff and -11.5 mV when its deck was run again outside it. The bench now reads dec through a 10 ns filter that loads nothing, and a held decision still passes it within 20 ns.
+
+Photodiode under strong light
+   At six and ten times the nominal light every fix run stopped with "timestep too small" on the brightest pd once it crossed 0.1 V below ground. A lone kit junction (diode_pw2nd_05v5) fed by a current source stops at the same -0.1 V, so the kit's capacitance model in forward bias is the cause, not the pixel. The bench photodiode now rolls its light current off within 0.1 V of ground, as a junction's forward current would take it over, and pd settles at ground. Above 0.4 V the roll-off changes the current by under 1e-5.
+
+Codes two bins off under strong light
+   At three times the nominal light the winner-take-all outputs clipped (y_E 1.487 and y_O 1.486 V at spot 4.2, tt), and at six and ten times two pixels of a group sat at the CDS ceiling, so the odd group picked pixel 3 for pixel 5 and the slice returned 6 for 8 with error low. The clipped-winner flag (the clip cell) now compares a replica of each winner-take-all's common source node with a replica of the winner's A node, and the controller sets error and the new output bright when either group is clipped.
+
+Replica in another model bin
+   The first flag design used a W=1 replica of the W=4 diode load. The kit's models put the two widths in different bins, with thresholds 35 mV apart, so the replica sat about 30 mV above the winner's A node and a lone clipped winner never tripped the flag (found by reading the model cards, before the cell was built). The replica is now the same device as M_B on four unit sinks.
+
+Flag comparator's low level
+   A five-transistor comparator's output only falls to its own tail node, up to 0.67 V at ff_hot, where a minimum nfet inverter conducts. A pfet stage on a unit sink now restores rail levels before the NAND of the two groups.
+
+Extracted core
+--------------
+
+Inner nets of the extracted core out of reach
+   signoff renames xcore.xcmp.q to xcore.xcmp_q when the core is extracted, but only for a core instanced at the top of the deck. Inside the slice (xslice.xcore.xcmp.q) the name is left as it is, so the slice benches' initial condition on the SR latch and their probes of the detector and tail nodes stopped every run (".ic syntax error" on the latch nodes). The latch now gets a defined state from the circuit instead: M_SLEEP clears q while en_b is high, so the latch never starts at its balance point, in the benches or on silicon, and dec reads 0 after wake. The detector margins and tail levels are printed by the decide bench, which instances the core at the top of its deck.
