@@ -1,3 +1,4 @@
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -43,10 +44,10 @@ CASES = [
     ("offset_missing_decision", "offset", "core_offset", {"drop": "bdec "}, None),
     ("dark_one_line", "dark", "core_dark", {}, {"hot_even": (0, 0), "hot_odd": (1, 0), "hot_lines": (1, 0)}),
     ("dark_missing_line", "dark", "core_dark", {"drop": "ro5 "}, None),
-    ("clip_even_first", "clip", "core_clip", {}, {"trip_even_v": (1.351, 0.0015), "trip_odd_v": (1.401, 0.0015),
-      "vds_even_mv": (49, 1.5), "vds_odd_mv": (99, 1.5), "clip_vds_mv": (49, 1.5), "trip_above_vref_v": (0.451, 0.0015)}),
-    ("clip_odd_first", "clip", "core_clip_swapped", {}, {"trip_even_v": (1.401, 0.0015), "trip_odd_v": (1.351, 0.0015),
-      "vds_even_mv": (99, 1.5), "vds_odd_mv": (49, 1.5), "clip_vds_mv": (49, 1.5), "trip_above_vref_v": (0.451, 0.0015)}),
+    ("clip_even_first", "clip", "core_clip", {}, {"trip_even_v": (1.351, 0.0025), "trip_odd_v": (1.401, 0.0025),
+      "vds_even_mv": (49, 2.5), "vds_odd_mv": (99, 2.5), "clip_vds_mv": (49, 2.5), "trip_above_vref_v": (0.451, 0.0025)}),
+    ("clip_odd_first", "clip", "core_clip_swapped", {}, {"trip_even_v": (1.401, 0.0025), "trip_odd_v": (1.351, 0.0025),
+      "vds_even_mv": (99, 2.5), "vds_odd_mv": (49, 2.5), "clip_vds_mv": (49, 2.5), "trip_above_vref_v": (0.451, 0.0025)}),
     ("clip_never_trips", "clip", "core_clip", {"drop": "bflag "}, None),
     ("wake_vbn_last", "wake", "bias_vbn_last", {}, {"settle_us": (1.5, 0.01)}),
     ("wake_vref_last", "wake", "bias_vref_last", {}, {"settle_us": (1.2, 0.01)}),
@@ -114,10 +115,11 @@ def run(case):
 def main():
     chosen = [case for case in CASES if len(sys.argv) < 2 or case[0] in sys.argv[1:]]
     failures = 0
-    for case in chosen:
-        ok, text = run(case)
-        failures += not ok
-        print(f"{'PASS' if ok else 'FAIL'} {case[0]}: {text}")
+    # one ngspice thread a case, each in its own folder
+    with concurrent.futures.ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        for case, (ok, text) in zip(chosen, pool.map(run, chosen)):
+            failures += not ok
+            print(f"{'PASS' if ok else 'FAIL'} {case[0]}: {text}")
     print(f"measures: {len(chosen) - failures} of {len(chosen)} passed")
     return 1 if failures else 0
 

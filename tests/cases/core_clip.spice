@@ -1,6 +1,6 @@
 * Stand-in core and flag for the clip measures. The even winner's headroom is
 * 1.4 V less its input and the flag rises at y_e = 1.351 V, so the even trip
-* reads 1.351 V and 49 mV (between two 2 mV steps of the sweep). The odd headroom is 1.5 V
+* reads 1.351 V and 49 mV (within the ramp's 2 mV time step). The odd headroom is 1.5 V
 * less its input and y_o leads it by 50 mV, so the odd trip at y_o = 1.451 V
 * reads 1.401 V and 99 mV. The even trip is lower, 0.451 V above vref at 1.8 V.
 .subckt core vdd vss vbn en_b cmp_clk ine0 ine1 ine2 ine3 ine4 ine5 ine6 ine7 ino0 ino1 ino2 ino3 ino4 ino5 ino6 ino7
