@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of the slice was reviewed before any design work by readers who had no part in it, and a second reading of the plan and the specification added two cases later. Each finding below gives the failing case, its severity, what was changed, and the bench or run that now covers it with its result.
+The plan of the slice was reviewed before any design work by readers who had no part in it, and a second reading of the plan and the specification added two cases later. The first cut was then read as a designer reads it (netlists, benches, exported sheets) and run at held-out positions, at crossings and under strong light, and the clipped-winner flag that this added was reviewed by a fresh reader before it was built. Each finding below gives the failing case, its severity, what was changed, and the bench or run that now covers it with its result.
 
-Unless a row says otherwise, results are from the schematic, taken from the whole sign-off run of the first-cut slice (``make signoff``, which runs ``signoff run -j 8 signoff/spotloc.toml``). The diagnostic figures that are not rows (hot-line counts, detector margins, levels) are printed by the same benches, at the corners named, and read from their logs in ``build/signoff/spotloc/spec``.
+Unless a row says otherwise, results come from the whole sign-off run in CI of this revision (``make test``, which runs ``signoff run -j 8 signoff/core.toml`` and ``signoff run -j 8 signoff/spotloc.toml``), with the core extracted from its layout and the other blocks from their schematics. The diagnostic figures that are not rows (hot-line counts, detector margins, levels) are printed by the same benches, at the corners named, and read from their logs in ``build/signoff/spotloc/spec``.
 
 Findings of the first review
 ----------------------------
@@ -21,37 +21,37 @@ Findings of the first review
      - A single autozero switch leaves the OTA offset (about 5.7 mV sigma) at every CDS output, so the outputs spread by more than 5 mV.
      - high
      - Offset-free autozero in the cds cell: Cf holds the offset against vref during az and returns to out afterwards.
-     - fpn bench, 5 samples at every corner. The outputs sit 3.3 to 8.9 mV rms from vref at the end of az (az_offset_mv), and the spread after exposure is 0.34 to 0.81 mV rms (fpn_mv), against 5 mV.
+     - fpn bench, 5 samples at every corner. The outputs sit 2.5 to 8.5 mV rms from vref at the end of az (az_offset_mv), and the spread after exposure is 0.38 to 0.84 mV rms (fpn_mv), against 5 mV. The planted fault cds_feedback_phase puts one half of the feedback switch on the autozero phase, and fpn then fails.
    * - DR2
      - A standard nfet_01v8 select switch saturates at reset, costs about 50 mV of swing and adds about 9 mV rms of fixed pattern.
      - high
      - M_SEL is nfet_01v8_lvt of 8/0.35, 14 times the follower's W/L.
-     - fpn bench prints the select switch's Vds at the end of reset (sel_vds_mv): 3.7 to 7.7 mV at every corner, far below its Vdsat of about 0.1 V, so it is in triode. fpn is met at every corner.
+     - fpn bench prints the select switch's Vds at the end of reset (sel_vds_mv): 3.3 to 6.8 mV at every corner, far below its Vdsat of about 0.1 V, so it is in triode. fpn is met at every corner and at the four crossings.
    * - DR3
      - Reset pfet leakage at ff_hot, spread by its threshold, adds about 10 mV rms at the output with a 50 fF pd.
      - high
      - M_RST is 0.42/0.5, and pd carries about 86 fF (a 100 um2 junction), so the peak photocurrent is 3.44 nA.
-     - fpn bench holds two pixels out of reset with pd at vdd - 0.1 V and vdd - 0.4 V and reads what they take: under 0.8 pA at ff_hot, against 1 % of the peak photocurrent (34 pA). At tt and ss_cold the reading (0.1 and 0.4 pA) is the 1 pS gmin that the simulator puts across the junction, so the leakage itself is smaller. fpn at ff_hot: 0.52 to 0.81 mV.
+     - fpn bench holds two pixels out of reset with pd at vdd - 0.1 V and vdd - 0.4 V and reads what they take: at most 0.72 pA at ff_hot, against 1 % of the peak photocurrent (34 pA). At tt and ss_cold the reading (0.1 and 0.4 pA) is the 1 pS gmin that the simulator puts across the junction, so the leakage itself is smaller. fpn at ff_hot: 0.47 to 0.84 mV.
    * - DR4
      - The winner's A node falls only to the source node, about 0.78 V at ff_hot, inside a plain inverter's trip range.
      - high
      - Each wta8 cell compares a 3/4 copy of its current with a sink of one unit current (1.33 units), so the detector node swings from rail to rail.
-     - fix bench at 3.7 prints the detector margin, the distance of the worst detector node from half the supply: 0.75 V at ss_cold, 0.82 V at tt and 0.89 V at ff_hot.
+     - decide bench (core alone, 20 samples at every corner) prints the detector margin, the distance of the worst detector node from half the supply: at least 0.73 V at ss_cold, 0.81 V at tt and 0.89 V at ff_hot, and 0.72 V at the crossing ff 85 C 1.62 V. The slice benches can no longer reach the detector nodes inside the extracted core (see the failure notes), so the margin moved to the core's own bench.
    * - DR5
      - A same-parity runner-up (spot 2.2 or 11.2) takes about 13 % of the tail, and an equal-share load lets both lines go hot, so n_I comes out one low.
      - high
      - Detector threshold of 1.33 unit currents, set between a runner-up's share and half of a winner's current. The controller raises error with n_i = 31 on no hot line, and on any pattern other than one line or two neighbouring lines.
-     - fix bench at 2.2 and 11.2 prints one hot line in each group at tt, ss_cold and ff_hot, and bins is met at every corner. The logic cases (two hot lines, no hot line) are pending with the logic bench.
+     - fix bench at 2.2 and 11.2 prints one hot line in each group at tt, ss_cold and ff_hot, and bins is met at every corner with the extracted core. The logic cases (two hot lines, no hot line) are pending with the logic bench.
    * - DR6
      - The levels were typical-corner figures. At ss_cold the weaker winner sits near 1.0 V and the tail keeps about 0.25 V.
      - medium
      - vref is vdd/2 from the bias divider, the OTA pair and the WTA inputs are lvt, and each level is printed per corner.
-     - fix bench at 2.2, ss_cold: column reset level 0.84 V, y_O 1.01 V, odd tail node 0.45 V. At 12.8, ff_hot: highest CDS output 1.37 V, 0.6 V below the supply.
+     - fix bench at ss_cold: column reset level 0.83 to 0.85 V. decide bench at ss_cold: tail nodes 0.50 to 0.52 V with both winners near 1.05 V. fix bench at ff_hot: highest CDS output 1.38 V, 0.6 V below the supply.
    * - DR7
      - A 5 uA I_REF at tt falls to about 3.2 uA at ss_cold, with under 2x margin on the start-up row.
      - medium
      - Beta multiplier with K = 8 and lvt mirrors, 6.6 uA at tt.
-     - wake bench from the zero-current state: iref_ua 5.05 uA at ss_cold (6.63 at tt, 9.05 at ff_hot) against 2 uA, every line within 2 % in 0.90 us at ss_cold against 2 us.
+     - wake bench from the zero-current state: iref_ua 5.05 uA at ss_cold (9.05 at ff_hot) against 2 uA, every line within 2 % in 0.90 us at ss_cold against 2 us. At the crossings the lowest I_REF was 4.82 uA and the slowest settling 1.01 us.
    * - DR8
      - The flip sensitivity used the photodiode swing, so a flip search stopping at 0.05 pixel spends the whole limit on its own step.
      - medium
@@ -61,17 +61,17 @@ Findings of the first review
      - The CI time left out the fault phase, which reruns a row at every corner.
      - medium
      - tstep and tmax are set in the fix deck; planted faults are to be aimed at short rows.
-     - One fix run takes 23 s of one core at tt and 25 s at ss_cold (``signoff sim -j 1 signoff/spotloc.toml fix --corner tt --at spot=3.7``). The whole sign-off run takes 4.1 minutes on 8 cores, 31 core-minutes. The faults are pending, so the fault phase is not yet counted.
+     - One fix run with the extracted core takes about 30 s of one core (32 s on average over the 53 fix runs of the CI run). CI took 25 minutes on 8 cores and 183 core-minutes, the fault phase included (about 30 s for the two planted faults, aimed at fpn and at the core's LVS).
    * - DR10
      - The 1 uA sleep figure had no leakage count.
      - low
      - Power-down switches in every block, pfet_01v8_hvt in the logic that stays powered.
-     - sleep bench at ff_hot, with one of each block on its own supply: 0.037 uA in all, of which the core 0.030, the 16 cds 0.0028, the bias 0.0023, the 16 pixels 0.0012 and the drivers 0.0007 uA.
+     - sleep bench at ff_hot, with one of each block on its own supply: 0.057 uA in all, of which the core 0.032, the clip flag 0.017, the 16 cds 0.0028, the bias 0.0023, the 16 pixels 0.0012 and the drivers 0.0007 uA.
    * - DR11
      - Dark and tie results were not defined.
      - low
      - valid rises at the end of every fix, with error and n_i = 31 on no hot line or more than one (two neighbouring lines excepted). A light-level check is left to automatic exposure control.
-     - One dark fix at ff_hot, run outside CI (``signoff sim signoff/spotloc.toml fix --corner ff_hot --at gain=0 --at spot=7.5``): no line hot, error set, n_i = 31. The logic bench cases are pending.
+     - dark bench (core alone, every input at vref, 20 samples at every corner): no line hot in any of the 60 runs, so a dark fix ends in error. One dark fix at ff_hot of the first cut, run outside CI (``signoff sim signoff/spotloc.toml fix --corner ff_hot --at gain=0 --at spot=7.5``): no line hot, error set, n_i = 31. The logic bench cases are pending.
 
 Cases of the second reading
 ---------------------------
@@ -94,4 +94,77 @@ Cases of the second reading
      - The bins rows can pass on the schematic core though the requirement is for the extracted core, and the planted layout fault would have no check to catch it.
      - high
      - The core is to be drawn in Magic with a configuration of kind analog (DRC, LVS, an extracted decide run), and the fix bench is to run the extracted core.
-     - Not built yet: pending as core_layout and bins_extracted. Until then bins, bins_typical and decide are judged on the schematic core, and signoff says so in its notes.
+     - The core is drawn (``layout/core.tcl``), and ``signoff/core.toml`` ends in SIGNOFF PASS: DRC zero in both decks, LVS match, decide on the extracted core at every corner. ``signoff/spotloc.toml`` lists the core with its layout, so bins, bins_typical, fix_time, decide and every slice bench run the extracted core. The planted fault output_line_group puts every copy device on the even output line in the layout script, and LVS fails.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - FC1
+     - Every sheet was written by a schematic writer, devices on a grid joined only by labels, so an exported sheet showed no circuit.
+     - medium
+     - The writer is gone and the seven leaf sheets are drawn with wires, supplies at top and bottom and a reason beside each device. The clip cell was drawn new.
+     - Each redrawn sheet's netlist was compared with the first cut's, device for device: identical for pixel, cds, drivers, wta8 and strongarm, and for bias less its vbp leg. Each block's bench ran once at tt after its redraw with the first cut's figures. The sheets were exported to SVG and looked at.
+   * - FC2
+     - vbp was made by the bias and used by nothing, at a unit current.
+     - low
+     - The leg, its power-down switch and the port are removed.
+     - wake at every corner no longer reads a vbp line. Sleep at ff_hot is unchanged within the run-to-run spread (0.0373 against 0.0374 uA, bias block 0.00233 uA).
+   * - FC3
+     - The decision margin had no figure, and the core sat near 3.4 mV sigma.
+     - medium
+     - An offset bench of its own finds each sample's trip. M_A and M_F went from 32 to 64 um2 and the comparator pair from 10 to 40 um2, common centroid in the layout.
+     - core_offset (stretch), 20 samples at every corner, extracted core: 2.77 mV at tt, 2.21 mV at ss_cold and 3.39 mV at ff_hot, so ff_hot misses 3 mV. It is listed in signoff/pending with its three attempts. The worst offset is 7.0 mV, 8 mV inside the decide row's 15 mV, and decide holds in all 60 samples.
+   * - FC4
+     - Above about three times the nominal light Delta followed the comparator's offset, and at six times every fix run stopped with "timestep too small".
+     - high
+     - The bench photodiode clamps at ground, a clipped-winner flag (clip cell) was added, and the controller sets error and bright when it is set. The SR latch is cleared in power-down.
+     - bright_silent at tt and ss_cold, 4.2 and 7.8, three and ten times the light: every fix ends in error with bright set, none is silently off. clip_headroom: the flag rises with at least 26.5 mV left on the winner's input device over 20 samples at every corner. dark_lines: no hot line in 60 runs.
+
+Review of the clipped-winner flag
+---------------------------------
+
+The flag is an architecture change (a new block, a new slice output and a new controller output), so a fresh reader worked it through by hand before it was built. The five findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - CR1
+     - A W=1 replica of the W=4 diode load falls in another model bin, about 30 mV off, so a lone clipped winner never tripped the flag, and a spot just above a pixel centre at about three times the light gave a code two bins off with error low.
+     - high
+     - The replica is the same device as M_B on four unit sinks.
+     - clip bench: the trip sits where the winner's input device has 26.5 to 59.6 mV left, over 20 samples at every corner.
+   * - CR2
+     - The designed allowance (about 20 mV) was smaller than twice the flag's own offset.
+     - medium
+     - The follower runs at half M_F's current density and the comparator pair is sized 2:1, so the flag trips with about 50 mV left, and the pair is W=16 and W=8 at L=2.
+     - clip_headroom row, as above, with a sample spread of about 8 mV at ff_hot. bins holds at every corner, so the flag never rises at the nominal light.
+   * - CR3
+     - The five-transistor comparator's low level reaches 0.67 V at ff_hot, where a minimum inverter conducts.
+     - medium
+     - A pfet stage on a unit sink restores rail levels before the NAND.
+     - Operating points of the clip cell at the three corners with the winner just below the trip: the comparator's low level 0.18 to 0.40 V and the restored line 1.50 to 1.92 V. Sleep at ff_hot: the clip cell draws 0.017 uA.
+   * - CR4
+     - Ties between two pixels of a group start below the CDS ceiling, and the planned rows could not show the window.
+     - low
+     - The flag trips before the winner-take-all clips, which is below the level at which ties start.
+     - The bright rows cover three and ten times the light at 4.2 and 7.8 only. The finer sweep just above a pixel centre that the reader proposed (5.01 and 5.2, 2.5 to 4 times the light) has not been run.
+   * - CR5
+     - Folded into error alone, a dark fix and a bright fix read the same, and exposure control could not tell them apart.
+     - low
+     - The controller registers clip as its own output, bright, and still sets error with n_i = 31.
+     - fix bench reads bright. The measure test fix_clipped and every strong-light fix read bright = 1, and every nominal fix bright = 0. The logic bench case with clip set and a valid line pattern is pending with the logic bench.

@@ -6,81 +6,109 @@ A hard macro in SKY130 that finds the centre of a light spot on a row of 16 phot
 
 where dec is 1 when the odd winner is brighter. n_I runs from 0 to 29, and the ideal result is floor(2x) for a spot at x. A beta-multiplier bias serves every block, and every block is off in sleep.
 
+A clipped-winner flag watches both winner-take-alls. Once a winner's input device is within about 50 mV of leaving saturation, its output no longer follows the pixel, and under stronger light two pixels of a group reach the CDS ceiling together. The controller then sets error (n_i reads 31) and its output bright, which automatic exposure control can use later. In the dark no line is hot and error is set too.
+
 ```
-  pd[15:0]     16 x pixel ──col──> 16 x cds ──out[even]──> wta8 (even) ──y_e──┐      win_e[7:0]
-  (photodiodes)   (3T APS)         (offset-free SC CDS)     ──out[odd]───> wta8 (odd)  ──y_o──┤      win_o[7:0]
-                                                                                           strongarm ──> dec
-       bias (beta multiplier, start-up, vbn, vbp, vref) ──> every block
-       drivers <── en rst sel smp az cmp_clk <── spotloc_ctrl (SystemVerilog) ──> n_i[4:0] valid busy error
+  pd[15:0]     16 x pixel ──col──> 16 x cds ──out[even]──> wta8 (even) ──y_e──┐   win_e[7:0]
+  (photodiodes)   (3T APS)         (offset-free SC CDS)     ──out[odd]───> wta8 (odd)  ──y_o──┤   win_o[7:0]
+                                                                           strongarm ──> dec  (drawn core)
+                                                              y_e, y_o ──> clip ──> clip
+       bias (beta multiplier, start-up, vbn, vref) ──> every block
+       drivers <── en rst sel smp az cmp_clk <── spotloc_ctrl (SystemVerilog) ──> n_i[4:0] valid busy error bright
 ```
 
-This is the first-cut slice: every analog block is transistors from the schematic, the controller runs in ngspice as a d_cosim model under Icarus, and the whole fix works at the typical, slow-cold and fast-hot corners. The core is not drawn yet, and the real-number model, the logic bench and the controller's flow are still to come (see Status).
+The two winner-take-alls and the comparator are drawn in Magic as one core cell (180 x 48.6 um), and every bench simulates its netlist extracted from that layout. The other blocks are simulated from their xschem schematics with estimated wire loads.
 
 ## Results
 
-Every figure is from the schematic (no layout is extracted yet). The run that made them is the whole sign-off run of this revision, `make signoff` (`signoff run -j 8 signoff/spotloc.toml`), which simulates each row at tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
+Every figure below comes from the whole sign-off run in CI of this revision (`bash .ci/run` on a clean clone, which runs `make test`: the measure tests, then `signoff run -j 8 signoff/core.toml` and `signoff run -j 8 signoff/spotloc.toml`). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). In the last column, "core" means the core's extracted netlist, alone or inside the slice with the other blocks from their schematics.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| n_I against the ideal bin, 8 positions, typical | 0 bins | 0 | all 8 | met |
-| n_I against the ideal bin, 8 positions, every corner | 0 bins | 0 | all 24 runs | met |
-| power-down release to valid n_I | 20 us | 13.7 us | every run | met |
-| active power, typical | 0.9 mW | 0.211 mW | tt | met |
-| core decides 15 mV, both signs, 20 mismatch samples | 2 of 2 | 2 of 2 | every corner | met |
-| fixed pattern after CDS, 5 mismatch samples | 5 mV rms | 0.81 mV | ff_hot | met |
-| bias settling from power-down release, to 2 % | 2 us | 0.90 us | ss_cold | met |
-| I_REF 2 us after release, from zero current | 2 uA | 5.05 uA | ss_cold | met |
-| CDS loop phase margin, autozero and amplify | 60 deg | 84.4 deg | ff_hot | met |
-| WTA output loop phase margin | 45 deg | 62.5 deg | ff_hot | met |
-| dark sleep current | 5 uA | 0.037 uA | ff_hot | met |
-| 5 us exposure at doubled light, 8 positions (stretch) | 0 bins | 0 | every corner | met |
-| fix time with 5 us exposure (stretch) | 10 us | 8.7 us | every run | met |
-| sleep current (stretch) | 1 uA | 0.037 uA | ff_hot | met |
-| spot on a pixel centre (3.0, 8.0): n_I within one bin | 1 bin | 1 | every corner | met |
-| spot on a pixel centre: no error | 0 | 0 | every corner | met |
+| Row | Limit | Worst | Where | Margin | From |
+|---|---|---|---|---|---|
+| n_I against the ideal bin, 8 positions, typical | 0 bins | 0 | all 8 | 0 | core in the slice |
+| n_I against the ideal bin, 8 positions, every corner | 0 bins | 0 | all 24 | 0 | core in the slice |
+| power-down release to valid n_I | 20 us | 13.7 us | every run | 6.3 us | core in the slice |
+| active power, typical | 0.9 mW | 0.228 mW | tt, 6.8 | 0.67 mW | core in the slice |
+| core decides 15 mV, both signs, 20 samples | 2 of 2 | 2 of 2 | every corner | 0 | core alone |
+| fixed pattern after CDS, 5 samples | 5 mV rms | 0.84 mV | ff_hot | 4.16 mV | core in the slice |
+| bias settling from power-down release, to 2 % | 2 us | 0.90 us | ss_cold | 1.10 us | schematic |
+| I_REF 2 us after release, from zero current | 2 uA | 5.05 uA | ss_cold | 3.05 uA | schematic |
+| CDS loop phase margin | 60 deg | 85.4 deg | tt | 25.4 deg | schematic, core as load |
+| WTA output loop phase margin | 45 deg | 59.8 deg | ff_hot | 14.8 deg | core |
+| dark sleep current | 5 uA | 0.057 uA | ff_hot | 4.94 uA | core in the slice |
+| 5 us exposure at doubled light (stretch) | 0 bins | 0 | all 24 | 0 | core in the slice |
+| fix time with 5 us exposure (stretch) | 10 us | 8.7 us | every run | 1.3 us | core in the slice |
+| sleep current (stretch) | 1 uA | 0.057 uA | ff_hot | 0.94 uA | core in the slice |
+| core offset sigma, 20 samples (stretch) | 3 mV | 3.39 mV | ff_hot | missed by 0.39 mV | core alone |
+| spot on a pixel centre (3.0, 8.0): n_I within one bin | 1 bin | 1 | every corner | 0 | core in the slice |
+| spot on a pixel centre: no error | 0 | 0 | every corner | 0 | core in the slice |
+| n_I at 7.3, 5 mismatch samples of the whole slice | 0 bins | 0 | all 15 | 0 | core in the slice |
+| hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core alone |
+| headroom of the winner's input device at the flag, 20 samples | 10 mV | 26.5 mV | ff_hot | 16.5 mV | core, clip schematic |
+| fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | tt and ss_cold, 4.2 and 7.8 | 0 | core in the slice |
 
-The last two rows are the project's own, added for the case of two equal same-parity pixels. The model, flip, logic and flow rows are not built yet and are listed in `signoff/pending`. The design review, with the test and result of each finding, and the notes on failures met on the way are in `doc/`.
+The last six rows are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice ends in SIGNOFF OPEN, with the model, logic and flow rows open (see Status).
 
-Positions other than the eight of the rows give the ideal bin too: a run by hand at tt at 1.1, 1.7, 2.6, 4.15, 4.9, 5.6, 7.4, 7.6, 9.35, 10.1, 12.15 and 13.9 pixels (`signoff sim -j 8 signoff/spotloc.toml fix --corner tt --at spot=1.1,1.7,...`) returned the ideal bin at each.
+### Decision margin
 
-One fix run of the fix bench takes 23 s of one core at tt and 25 s at ss_cold (`signoff sim -j 1 signoff/spotloc.toml fix --corner tt --at spot=3.7`). The whole sign-off run takes 4.1 minutes on 8 cores (31 core-minutes), and CI (`bash .ci/run` on a clean clone with an empty HOME) took 5.1 minutes on this machine's 8 cores.
+The offset bench ramps the two winners apart at 5 mV/us with the comparator clocked at 10 MHz, so each decision resolves 0.5 mV, and reads the trip of the whole core with the comparator's own kickback on y_e and y_o. Over the 20 samples of the decide row:
+
+| Corner | Sigma | Worst offset | 15 mV in sigmas |
+|---|---|---|---|
+| tt | 2.77 mV | +6.0 mV | 5.4 |
+| ss_cold | 2.21 mV | +/-4.0 mV | 6.8 |
+| ff_hot | 3.39 mV | +7.0 mV | 4.4 |
+
+The winner-take-alls contribute 1.8 to 2.5 mV of it and the comparator 1.0 to 2.0 mV. The same bench on the schematic core gave 2.16 mV at ff_hot, and the extracted and schematic runs draw their mismatch in a different order, so part of that gap is the spread of a 20-sample sigma. The stretch row stays listed as unmet in `signoff/pending` with its three attempts.
+
+### Strong light
+
+The bench photodiode runs from dark to ten times the nominal light. Over the 20 samples of the clip row, the flag trips once the brightest input of a group is at least 0.33 V (ss_cold), 0.51 V (tt) or 0.70 V (ff_hot) above vref, against a nominal peak of about 0.27, 0.31 and 0.38 V. Delta therefore stops being decided by the light at about 1.2 times the nominal light at ss_cold, 1.6 times at tt and 1.8 times at ff_hot, and from there the fix ends in error and bright. At three and ten times the light all eight fixes of the bright_silent row, and all sixteen of the crossings, ended in error with bright set.
+
+### Crossings
+
+`make crossings` runs the block benches and two fixes at ss -20 C 1.98 V, ff 85 C 1.62 V, and ss and ff with the passives at the opposite corner. Every row held there; the figures are in `doc/crossings.rst`.
+
+### Time
+
+One fix with the extracted core takes about 30 s of one core. The CI run of this revision took 25 minutes on this machine's 8 cores and 183 core-minutes (user and system time of the whole run), faults included.
 
 ## Getting started
 
 On a machine with the tools below, from a fresh clone:
 
 ```
-make fix SPOT=5.3    # netlists, controller image and one fix at tt: prints n_code, ideal_bin and t_fix_us
-make test            # the measure tests and the whole sign-off run; CI runs this through .ci/run
+make fix SPOT=5.3    # netlists, controller image, core layout and one fix at tt
+make test            # the measure tests and the whole sign-off; CI runs this through .ci/run
 ```
 
-`make fix` takes any position from 1.0 to 14.0. `make signoff` runs the sign-off alone.
+`make layout` draws the core into `build/layout/core.gds`. `make signoff` runs both sign-off configurations, and `make crossings` the crossing corners.
 
 The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`):
 
 | Tool | Used for |
 |---|---|
-| `signoff` | the project's sign-off: it runs every bench over the corners and mismatch and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`. |
+| `signoff` | the project's sign-off: it runs every bench over the corners and mismatch, checks the core's DRC and LVS, and judges each row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`. |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | Icarus Verilog 13 with libvvp | the controller inside ngspice |
 | xschem | netlists of the leaf cells |
-| Python 3 | the measure tests and the schematic generator |
+| Magic, Netgen and KLayout | the core layout, its extraction, DRC and LVS |
+| Python 3 | the measure tests and the layout plot |
 
 ## Status
 
-`signoff run` ends in `SIGNOFF OPEN`. The open items are in `signoff/pending`: the real-number model and its flip search, the logic bench and reset test, the controller's OpenROAD flow, the drawn and extracted core, the crossing runs, the datasheet and the four planted faults.
+`signoff run signoff/core.toml` ends in `SIGNOFF PASS` and `signoff run signoff/spotloc.toml` in `SIGNOFF OPEN`. The open items are in `signoff/pending`: the real-number model and its flip search, the logic bench and reset test, the controller's OpenROAD flow, the datasheet, two planted faults (one in a circuit that moves a model figure, one in the controller), and the core offset stretch row at ff_hot.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (pixel, cds, wta8, strongarm, bias, drivers) and their symbols |
-| `xschem/gen/` | the device tables that generate those schematics; edit these, then regenerate |
+| `xschem/` | leaf cells (pixel, cds, wta8, strongarm, clip, bias, drivers), drawn, with their symbols |
 | `spice/` | the levels above the leaves: `core.spice` (two wta8 and the strongarm) and `slice.spice` |
+| `layout/` | `core.tcl` (top cell, `make layout`), `wta.tcl` and `strongarm.tcl` (its two parts), `plot.py` (the layout picture) |
 | `rtl/` | the controller, `spotloc_ctrl.sv` |
-| `benches/` | ngspice decks: fix, fast, decide, fpn, wake, stab, sleep; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
-| `tests/` | tests of the benches' own measures on stand-in slices with known answers (`tests/cases`) |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and failure notes |
-
-The schematics are generated: run `for cell in pixel cds wta8 strongarm bias drivers; do python3 xschem/gen/$cell.py; done` after editing a table.
+| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, fpn, wake, stab, sleep; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
+| `tests/` | tests of the benches' own measures on stand-in cells with known answers (`tests/cases`), and the planted faults (`tests/faults`) |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `crossings/` | the crossing corners, outside CI |
+| `doc/` | design review, failure notes, crossings and the core layout picture |
