@@ -41,7 +41,7 @@ The sign-off corners pair the slow process with low supply and cold, and the fas
 Results
 -------
 
-The run of this revision: ``make crossings`` on 8 cores. The block benches (decide, fpn, wake, stab, sleep, clip) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran the nominal circuit at 7.3 and 7.8 pixels, which lie on either side of the delta flip at 7.5, at the nominal light and at three and ten times it. Every row held at every crossing, and no block needed a change.
+The run of this revision: ``make crossings`` on 8 cores. The block benches (decide, fpn, wake, stab, sleep, clip) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran the nominal circuit at 7.3 and 7.8 pixels, which lie on either side of the delta flip at 7.5, at the nominal light and at three and ten times it. Every row held at every crossing, and no block needed a change. The clip figures below came from the clip bench's earlier form, a DC sweep of each winner, which was later replaced by a slow ramp because the sweep took 80 s a run on the extracted core; at tt the ramp reads the trip 7 mV higher.
 
 .. list-table::
    :header-rows: 1

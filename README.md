@@ -44,7 +44,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | spot on a pixel centre: no error | 0 | 0 | every corner | 0 | core in the slice |
 | n_I at 7.3, 5 mismatch samples of the whole slice | 0 bins | 0 | all 15 | 0 | core in the slice |
 | hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core alone |
-| headroom of the winner's input device at the flag, 20 samples | 10 mV | 26.5 mV | ff_hot | 16.5 mV | core, clip schematic |
+| headroom of the winner's input device at the flag, 20 samples | 10 mV | 24.2 mV | ff_hot | 14.2 mV | core, clip schematic |
 | fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | tt and ss_cold, 4.2 and 7.8 | 0 | core in the slice |
 
 The last six rows are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice ends in SIGNOFF OPEN, with the model, logic and flow rows open (see Status).
@@ -63,7 +63,13 @@ The winner-take-alls contribute 1.8 to 2.5 mV of it and the comparator 1.0 to 2.
 
 ### Strong light
 
-The bench photodiode runs from dark to ten times the nominal light. Over the 20 samples of the clip row, the flag trips once the brightest input of a group is at least 0.33 V (ss_cold), 0.51 V (tt) or 0.70 V (ff_hot) above vref, against a nominal peak of about 0.27, 0.31 and 0.38 V. Delta therefore stops being decided by the light at about 1.2 times the nominal light at ss_cold, 1.6 times at tt and 1.8 times at ff_hot, and from there the fix ends in error and bright. At three and ten times the light all eight fixes of the bright_silent row, and all sixteen of the crossings, ended in error with bright set.
+The bench photodiode runs from dark to ten times the nominal light. Over the 20 samples of the clip row, the flag trips once the brightest input of a group is at least 0.33 V (ss_cold), 0.52 V (tt) or 0.70 V (ff_hot) above vref, against a nominal peak of about 0.27, 0.31 and 0.38 V. Delta therefore stops being decided by the light at about 1.3 times the nominal light at ss_cold, 1.7 times at tt and 1.9 times at ff_hot, and from there the fix ends in error and bright. At three and ten times the light all eight fixes of the bright_silent row, and all sixteen of the crossings, ended in error with bright set.
+
+### Core layout
+
+![core layout](doc/core_layout.png)
+
+The sixteen input devices of both winner-take-alls form one interdigitated row (even and odd alternating in pixel order, a dummy at each end) with the two followers side by side at its centre, each input's three mirror devices are stacked above it, and the comparator's input pair is placed A B B A between dummies. From the extraction by `signoff extract signoff/core.toml core`, y_e and y_o carry about 55 fF of wiring each inside the winner-take-all array and couple 0.045 and 0.035 fF to cmp_clk, which with about 0.25 pF on each line makes a difference in clock kick of under 0.1 mV. The picture is drawn by `layout/plot.py` from `build/layout/core.gds`.
 
 ### Crossings
 
@@ -71,7 +77,7 @@ The bench photodiode runs from dark to ten times the nominal light. Over the 20 
 
 ### Time
 
-One fix with the extracted core takes about 30 s of one core. The CI run of this revision took 25 minutes on this machine's 8 cores and 183 core-minutes (user and system time of the whole run), faults included.
+One fix with the extracted core took 49 s on average in the CI run of this revision, with eight runs at once on 8 cores. The CI run of this revision took 19 minutes on this machine's 8 cores and 145 core-minutes (user and system time of the whole run), faults included, so a 2-core machine needs about 75 minutes.
 
 ## Getting started
 
