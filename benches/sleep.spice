@@ -63,7 +63,6 @@ vdrivers vdd_drivers 0 {vdd}
 xdrivers vdd_drivers 0 0 vdd_drivers 0 0 0 0
 + en_alone en_b_alone rst_b_alone sel_alone smp_alone smp_b_alone az_alone az_b_alone clk_alone drivers
 
-
 * RUN
 * 20 us lets every node leave its initial state; the last 10 us are averaged
 .control
