@@ -42,13 +42,17 @@ SPOT ?= 3.7
 JOBS ?= $(shell nproc)
 PYTHON ?= /usr/bin/python3
 
-.PHONY: fix measures signoff crossings test clean
+.PHONY: fix measures model_tests signoff crossings noise plots test clean
 fix: netlist rtl layout
 	signoff sim signoff/spotloc.toml fix --corner tt --at spot=$(SPOT)
 
 # the benches' own measures, on stand-in slices with known answers
 measures: rtl
 	$(PYTHON) tests/measures.py
+
+# the model's parameter extraction on stand-in cells with known answers
+model_tests:
+	$(PYTHON) tests/model_params.py
 
 signoff: netlist rtl layout
 	@mkdir -p build
@@ -69,7 +73,23 @@ crossings: netlist rtl layout
 	signoff sim -j $(JOBS) --out build/crossings/fix crossings/crossings.toml \
 	  fix --corner $(CROSSINGS) --at spot=7.3,7.8 --samples 0 | tee build/crossings/fix.log
 
-test: measures signoff
+# NOISE AND PLOTS
+# Outside CI. The noise estimate runs on the schematic core, whose devices keep
+# their names. The plots read the last `make signoff` and `make noise`, and
+# matplotlib comes into a virtual environment under build/.
+noise: netlist
+	signoff sim -j $(JOBS) --out build/noise noise/noise.toml noise --corner tt,ss_cold,ff_hot --schematic \
+	  | tee build/noise.log
+
+build/plotenv/bin/python:
+	$(PYTHON) -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+plots: build/plotenv/bin/python layout
+	build/plotenv/bin/python doc/plots.py
+	klayout -zz -r layout/plot.py
+
+test: measures model_tests signoff
 
 clean:
 	rm -rf build

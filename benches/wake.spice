@@ -67,6 +67,8 @@ meas tran trel when v(en)=half rise=1
 let iref = i(vm_ref)
 let iunit_n = i(vm_n)
 let vline = v(vref)
+* kept in the run folder for the datasheet's wake-up plot
+wrdata wake_lines.txt iref iunit_n vline
 meas tran iref_end find iref at=6.99u
 meas tran iunit_n_end find iunit_n at=6.99u
 meas tran vref_end find vline at=6.99u

@@ -41,7 +41,7 @@ Findings of the first review
      - A same-parity runner-up (spot 2.2 or 11.2) takes about 13 % of the tail, and an equal-share load lets both lines go hot, so n_I comes out one low.
      - high
      - Detector threshold of 1.33 unit currents, set between a runner-up's share and half of a winner's current. The controller raises error with n_i = 31 on no hot line, and on any pattern other than one line or two neighbouring lines.
-     - fix bench at 2.2 and 11.2 prints one hot line in each group at tt, ss_cold and ff_hot, and bins is met at every corner with the extracted core. The logic cases (two hot lines, no hot line) are pending with the logic bench.
+     - fix bench at 2.2 and 11.2 prints one hot line in each group at tt, ss_cold and ff_hot, and bins is met at every corner with the extracted core. The logic bench (``tb/spotloc_tb.sv``, logic_bench row) forces every neighbouring pair of lines in each group (the lower one is taken) and eight other patterns per group, non-neighbouring pairs, three lines, all lines and none (error, n_i = 31), and runs spots on every pixel centre from 2 to 13 through the model, whose tie band raises both lines: 0 failures.
    * - DR6
      - The levels were typical-corner figures. At ss_cold the weaker winner sits near 1.0 V and the tail keeps about 0.25 V.
      - medium
@@ -55,8 +55,8 @@ Findings of the first review
    * - DR8
      - The flip sensitivity used the photodiode swing, so a flip search stopping at 0.05 pixel spends the whole limit on its own step.
      - medium
-     - The model is to carry every offset above 3 mV from the block runs, and the flip search is to end at 0.0125 pixel.
-     - Not built yet: the model and the flip search are pending (signoff/pending: model, flip_search).
+     - The model carries every offset from its block runs by sign (CDS residual, each group's follower, the core's trip), and the flip search ends at 0.0125 pixel.
+     - flip bench at tt (model_flip row): seven whole-slice fixes bracket the transistor flip to 0.0125 pixel, and the model's flip from the same corner's block runs lies ⟪FLIP⟫ pixel from the bracket's centre, against 0.05. The model's own test flip_shift (``tests/model_params.py``) forces a +14 mV comparator offset at the design values and moves the model's flip by -0.0500 pixel, as the 0.27 V per pixel slope gives.
    * - DR9
      - The CI time left out the fault phase, which reruns a row at every corner.
      - medium
@@ -71,7 +71,7 @@ Findings of the first review
      - Dark and tie results were not defined.
      - low
      - valid rises at the end of every fix, with error and n_i = 31 on no hot line or more than one (two neighbouring lines excepted). A light-level check is left to automatic exposure control.
-     - dark bench (core alone, every input at vref, 20 samples at every corner): no line hot in any of the 60 runs, so a dark fix ends in error. One dark fix at ff_hot of the first cut, run outside CI (``signoff sim signoff/spotloc.toml fix --corner ff_hot --at gain=0 --at spot=7.5``): no line hot, error set, n_i = 31. The logic bench cases are pending.
+     - dark bench (core alone, every input at vref, 20 samples at every corner): no line hot in any of the 60 runs, so a dark fix ends in error. One dark fix at ff_hot of the first cut, run outside CI (``signoff sim signoff/spotloc.toml fix --corner ff_hot --at gain=0 --at spot=7.5``): no line hot, error set, n_i = 31. The logic bench runs dark fixes through the model in both exposure modes (valid rises, error set, n_i = 31) and a good fix after each, which clears error: 0 failures.
 
 Cases of the second reading
 ---------------------------
@@ -162,9 +162,9 @@ The flag is an architecture change (a new block, a new slice output and a new co
      - Ties between two pixels of a group start below the CDS ceiling, and the planned rows could not show the window.
      - low
      - The flag trips before the winner-take-all clips, which is below the level at which ties start.
-     - The bright rows cover three and ten times the light at 4.2 and 7.8 only. The finer sweep just above a pixel centre that the reader proposed (5.01 and 5.2, 2.5 to 4 times the light) has not been run.
+     - The bright rows cover three and ten times the light at 4.2 and 7.8. The finer sweep just above a pixel centre that the reader proposed ran outside CI (``signoff sim -j 4 --samples 0 signoff/spotloc.toml fix --corner tt,ss_cold,ff_hot --at spot=5.01,5.2 --at gain=2.5,4``): all twelve fixes ended in error with bright set, none silently off.
    * - CR5
      - Folded into error alone, a dark fix and a bright fix read the same, and exposure control could not tell them apart.
      - low
      - The controller registers clip as its own output, bright, and still sets error with n_i = 31.
-     - fix bench reads bright. The measure test fix_clipped and every strong-light fix read bright = 1, and every nominal fix bright = 0. The logic bench case with clip set and a valid line pattern is pending with the logic bench.
+     - fix bench reads bright. The measure test fix_clipped and every strong-light fix read bright = 1, and every nominal fix bright = 0. The logic bench forces clip with the model's one-hot lines in both modes (error, n_i = 31, bright set, all cleared by the next fix) and sweeps the light from dark to ten times at 4.2 and 7.8 (ideal bin, one bin off, or error): 0 failures.

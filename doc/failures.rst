@@ -101,3 +101,18 @@ Extracted core
 
 Inner nets of the extracted core out of reach
    signoff renames xcore.xcmp.q to xcore.xcmp_q when the core is extracted, but only for a core instanced at the top of the deck. Inside the slice (xslice.xcore.xcmp.q) the name is left as it is, so the slice benches' initial condition on the SR latch and their probes of the detector and tail nodes stopped every run (".ic syntax error" on the latch nodes). The latch now gets a defined state from the circuit instead: M_SLEEP clears q while en_b is high, so the latch never starts at its balance point, in the benches or on silicon, and dec reads 0 after wake. The detector margins and tail levels are printed by the decide bench, which instances the core at the top of its deck.
+
+Controller
+----------
+
+Start seen after the fix
+   The start synchroniser ran in every state. A start raised in the last clocks of a fix (during DECIDE) was still in it when the controller returned to sleep, so a second fix began at once and valid stayed high for a single clock. The logic bench found it with start pulses at clocks 133 to 138 of a fix. The synchroniser is now held clear while a fix runs, so only a start seen in sleep begins a fix, and one start pulse gives exactly one fix as before.
+
+Model and noise benches
+-----------------------
+
+Flip search stopped by the model's own bracket
+   With the planted CDS gain fault the model's fixes at 7.3 and 7.7 end in error (bright), and the model bench stopped on its flip search before it printed the position misses, so the model_exact row had no figure. A flip search that finds no flip in the model's own fixes is now a result of the model: the bench logs it, leaves out flip_px and still prints misses (52 with the fault at tt). Any other failed fix still stops the bench.
+
+Comparator noise from a DC operating point
+   The first noise estimate read the comparator pair's Id/gm from an operating point with the clock high, which is the latch's end state with both drains near ground (gm/Id of 1.8), and its drain capacitance from the devices' intrinsic capacitances, which leave out the junctions (0.31 fF). It gave 3 mV rms. The pair's bias at the start of evaluation is now read from a replica with its drains at vdd (gm/Id 10 to 15), and its drain capacitance from the first 100 mV of the drains' fall in a short transient.

@@ -64,8 +64,13 @@ module spotloc_ctrl #(
   assign delta  = n_c[0] ^ dec;
 
   // SEQUENCE
+  // The synchronizer is held clear while a fix runs. A start raised in the last
+  // clocks of a fix would otherwise still be in it at SLEEP and begin another
+  // fix at once, leaving valid high for a single clock.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      start_sync <= '0;
+    end else if (state != SLEEP) begin
       start_sync <= '0;
     end else begin
       start_sync <= {start_sync[0], start};

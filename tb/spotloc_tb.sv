@@ -1,0 +1,468 @@
+// Self-checking testbench of the controller inside the model of the slice.
+`timescale 1ns / 1ps
+
+`define CTRL dut.ctrl
+
+module spotloc_tb;
+
+  // FIX SEQUENCE
+  localparam int WakeClocks   = 20;
+  localparam int ResetClocks  = 5;
+  localparam int ExposeClocks = 100;
+  localparam int FastClocks   = 50;
+  localparam int AzClocks     = 2;
+  localparam int HoldClocks   = 10;
+  localparam int DecideClocks = 2;
+  localparam int StartClocks  = 3;    // start to the first clock of WAKE, two of them in the synchronizer
+  localparam int ErrorCode    = 31;
+
+  // BENCH LIMITS
+  localparam real ClockPeriod    = 100.0;   // 10 MHz
+  localparam real FixLimitUs     = 20.0;
+  localparam real FastLimitUs    = 10.0;    // 100k fixes/s
+  localparam int  TraceClocks    = 400;
+  localparam int  WatchdogClocks = 300000;
+
+  // LINE VECTOR
+  localparam int En = 0, Rst = 1, Sel = 2, Smp = 3, Az = 4, CmpClk = 5, Busy = 6, Valid = 7;
+  localparam logic [7:0] SleepLines = 8'b0000_0010;
+  string line_names [8] = '{"en", "rst", "sel", "smp", "az", "cmp_clk", "busy", "valid"};
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       start = 1'b0;
+  logic       fast = 1'b0;
+  real        spot = 7.3;
+  real        light = 1.0;
+  logic [4:0] n_i;
+  logic       valid, busy, error, bright;
+
+  spotloc_macro dut (
+    .clk, .rst_n, .start, .fast, .spot, .light,
+    .n_i, .valid, .busy, .error, .bright
+  );
+
+  always #(ClockPeriod / 2) clk = ~clk;
+
+  // WATCHDOG
+  // A controller that hangs must end the run with an error, never with a count.
+  int clocks = 0;
+  always @(posedge clk) begin
+    clocks++;
+    if (clocks > WatchdogClocks)
+      $fatal(1, "watchdog: no end after %0d clocks", WatchdogClocks);
+  end
+
+  realtime valid_time;
+  always @(posedge valid) valid_time = $realtime;
+
+  // CHECKS
+  int    failures = 0;
+  int    fixes = 0;
+  string case_name = "power-on";
+
+  task automatic fail(input string message);
+    failures++;
+    $display("FAIL %s: %s", case_name, message);
+  endtask
+
+  function automatic logic [7:0] sample_lines();
+    return {valid, busy, `CTRL.cmp_clk, `CTRL.az, `CTRL.smp, `CTRL.sel, `CTRL.rst, `CTRL.en};
+  endfunction
+
+  function automatic string describe_lines(input logic [7:0] lines);
+    string text = "";
+    for (int line = 0; line < 8; line++)
+      text = {text, $sformatf("%s%s %b", line ? " " : "", line_names[line], lines[line])};
+    return text;
+  endfunction
+
+  // Levels of every line k clocks after start rose (start set on a falling clock
+  // edge, lines sampled on the following falling edges). valid is not judged before
+  // the fix starts, where it still holds the last result.
+  function automatic logic [7:0] expected_lines(input int k, input int expose);
+    int  c          = k - StartClocks - 1;   // clocks since en rose
+    int  exposing   = WakeClocks + ResetClocks;
+    int  sampled    = exposing + expose;
+    int  deciding   = sampled + HoldClocks;
+    int  latched    = deciding + DecideClocks;
+    logic [7:0] lines;
+
+    lines[En]     = c >= 0 && c <= latched;
+    lines[Rst]    = !(c >= exposing && c <= latched);
+    lines[Sel]    = c >= 0 && c <= latched;
+    lines[Smp]    = c >= 0 && c < sampled;
+    lines[Az]     = c >= 0 && c < exposing + AzClocks;
+    lines[CmpClk] = c >= deciding && c < latched;
+    lines[Busy]   = c >= -1 && c < latched;
+    lines[Valid]  = c >= latched;
+    return lines;
+  endfunction
+
+  task automatic expect_sleep(input string when);
+    logic [7:0] lines = sample_lines();
+    if (lines !== SleepLines || n_i !== 5'd0 || error !== 1'b0 || bright !== 1'b0)
+      fail($sformatf("%s: %s n_i %0d error %b bright %b, expected the sleep levels", when,
+                     describe_lines(lines), n_i, error, bright));
+  endtask
+
+  // RESULT OF THE LAST FIX
+  logic [4:0] fix_n_i;
+  logic       fix_error, fix_bright;
+  logic [7:0] fix_win_e, fix_win_o;   // controller inputs when the result was registered
+  logic       fix_dec, fix_clip;
+  real        fix_us;
+
+  // outputs that must hold from one fix to the next start
+  logic [4:0] held_n_i = '0;
+  logic       held_valid = 1'b0, held_error = 1'b0, held_bright = 1'b0;
+
+  task automatic expect_result(input int expected_n_i, input bit expected_error, input bit expected_bright);
+    if (fix_n_i !== 5'(expected_n_i) || fix_error !== expected_error || fix_bright !== expected_bright)
+      fail($sformatf("n_i %0d error %b bright %b, expected n_i %0d error %b bright %b",
+                     fix_n_i, fix_error, fix_bright, expected_n_i, expected_error, expected_bright));
+  endtask
+
+  // The ideal bin, one bin off, or error with n_i = 31.
+  task automatic expect_near(input int ideal);
+    if (fix_error === 1'b1 && fix_n_i === 5'(ErrorCode))
+      return;
+    if (fix_error !== 1'b0 || $isunknown(fix_n_i) || int'(fix_n_i) > ideal + 1 || int'(fix_n_i) < ideal - 1)
+      fail($sformatf("n_i %0d error %b, expected %0d within one bin or error with n_i %0d",
+                     fix_n_i, fix_error, ideal, ErrorCode));
+  endtask
+
+  // ONE FIX
+  // Starts a fix on a falling clock edge and follows every line clock by clock until
+  // three clocks after valid, or until period clocks after start for back-to-back fixes.
+  // start can be raised again, and fast toggled, at given clocks of the fix.
+  task automatic run_fix(input string label, input real at, input real gain, input bit fast_mode,
+                         input int period = 0, input int restart_at = -1, input int toggle_at = -1);
+    int         expose = fast_mode ? FastClocks : ExposeClocks;
+    logic [7:0] lines [TraceClocks];
+    logic [6:0] results [TraceClocks];
+    logic [17:0] inputs [TraceClocks];
+    int         valid_at = -1;
+    int         last = TraceClocks - 1;
+    bit         judged [8];
+    realtime    start_time;
+
+    case_name = $sformatf("%s, spot %.2f light %.1f fast %0d", label, at, gain, fast_mode);
+    fixes++;
+
+    // Icarus keeps an automatic array's contents from the last call, so it is cleared here.
+    foreach (judged[line]) judged[line] = 1'b0;
+
+    if ({n_i, valid, error, bright} !== {held_n_i, held_valid, held_error, held_bright})
+      fail($sformatf("before start n_i %0d valid %b error %b bright %b, the last fix left %0d %b %b %b",
+                     n_i, valid, error, bright, held_n_i, held_valid, held_error, held_bright));
+
+    spot = at;
+    light = gain;
+    fast = fast_mode;
+    start = 1'b1;
+    start_time = $realtime;
+    valid_time = 0;
+    lines[0] = sample_lines();
+    results[0] = {n_i, error, bright};
+
+    // trace
+    for (int k = 1; k < TraceClocks; k++) begin
+      @(negedge clk);
+      lines[k] = sample_lines();
+      results[k] = {n_i, error, bright};
+      inputs[k] = {`CTRL.win_e, `CTRL.win_o, `CTRL.dec, `CTRL.clip};
+
+      if (k == 2 || k == restart_at + 2) start = 1'b0;
+      if (k == restart_at) start = 1'b1;
+      if (k == toggle_at) fast = ~fast;
+
+      if (valid_at < 0 && k > StartClocks && lines[k][Valid] === 1'b1) valid_at = k;
+      if (valid_at >= 0 && k >= valid_at + 3 && k >= period) begin
+        last = k;
+        break;
+      end
+    end
+    start = 1'b0;
+    fast = fast_mode;
+
+    if (valid_at < 0) begin
+      fail($sformatf("valid never rose within %0d clocks of start", TraceClocks));
+      {fix_n_i, fix_error, fix_bright} = 'x;
+      {fix_win_e, fix_win_o, fix_dec, fix_clip} = 'x;
+      fix_us = -1.0;
+    end else begin
+      {fix_n_i, fix_error, fix_bright} = results[valid_at];
+      {fix_win_e, fix_win_o, fix_dec, fix_clip} = inputs[valid_at - 1];
+      fix_us = (valid_time - start_time) / 1000.0;
+    end
+
+    // sequence, one report for each line at its first wrong clock
+    for (int k = 1; k <= last; k++) begin
+      logic [7:0] expected = expected_lines(k, expose);
+      for (int line = 0; line < 8; line++) begin
+        if (line == Valid && k < StartClocks) continue;
+        if (!judged[line] && lines[k][line] !== expected[line]) begin
+          judged[line] = 1'b1;
+          fail($sformatf("%s is %b at clock %0d after start, expected %b",
+                         line_names[line], lines[k][line], k, expected[line]));
+        end
+      end
+    end
+
+    // error and bright cleared while the fix runs, result held after it
+    for (int k = StartClocks; k < valid_at; k++) begin
+      if (results[k][1:0] !== 2'b00) begin
+        fail($sformatf("error %b bright %b at clock %0d after start, expected both cleared",
+                       results[k][1], results[k][0], k));
+        break;
+      end
+    end
+    for (int k = valid_at + 1; valid_at >= 0 && k <= last; k++) begin
+      if (results[k] !== results[valid_at]) begin
+        fail($sformatf("result changed at clock %0d after start, %0d clocks after valid", k, k - valid_at));
+        break;
+      end
+    end
+
+    // fix time
+    if (valid_at >= 0 && fix_us > (fast_mode ? FastLimitUs : FixLimitUs))
+      fail($sformatf("start to valid %.2f us, limit %.1f us", fix_us, fast_mode ? FastLimitUs : FixLimitUs));
+
+    {held_n_i, held_valid, held_error, held_bright} = {n_i, valid, error, bright};
+
+    $display("%-32s spot %5.2f light %4.1f fast %0d: n_i %2d error %b bright %b lines %b %b dec %b clip %b, %5.2f us",
+             label, at, gain, fast_mode, fix_n_i, fix_error, fix_bright,
+             fix_win_e, fix_win_o, fix_dec, fix_clip, fix_us);
+  endtask
+
+  // RESET DURING A FIX
+  // rst_n falls between clock edges, k clocks after start, and the outputs must
+  // reach their sleep levels at once, with no clock edge in between.
+  task automatic reset_fix(input string label, input int k, input bit fast_mode);
+    case_name = label;
+    spot = 5.3;
+    light = fast_mode ? 2.0 : 1.0;
+    fast = fast_mode;
+    start = 1'b1;
+    for (int j = 1; j <= k; j++) begin
+      @(negedge clk);
+      if (j == 2) start = 1'b0;
+    end
+
+    #(ClockPeriod / 4) rst_n = 1'b0;
+    start = 1'b0;
+    #1 expect_sleep("as rst_n falls");
+    repeat (3) @(negedge clk);
+    expect_sleep("with rst_n held low");
+    #(ClockPeriod / 5) rst_n = 1'b1;
+    repeat (10) @(negedge clk);
+    expect_sleep("10 clocks after rst_n rises");
+
+    {held_n_i, held_valid, held_error, held_bright} = '0;
+    $display("%-32s reset %0d clocks after start", label, k);
+  endtask
+
+  // FORCED MODEL OUTPUTS
+  // Patterns that light alone cannot give are forced on the controller's inputs.
+  logic [7:0] forced_win_e, forced_win_o;
+  logic       forced_dec, forced_clip;
+
+  task automatic force_lines(input logic [7:0] even, input logic [7:0] odd, input logic decision);
+    forced_win_e = even;
+    forced_win_o = odd;
+    forced_dec = decision;
+    force `CTRL.win_e = forced_win_e;
+    force `CTRL.win_o = forced_win_o;
+    force `CTRL.dec = forced_dec;
+  endtask
+
+  task automatic release_lines();
+    release `CTRL.win_e;
+    release `CTRL.win_o;
+    release `CTRL.dec;
+  endtask
+
+  task automatic force_clip(input logic clipped);
+    forced_clip = clipped;
+    force `CTRL.clip = forced_clip;
+  endtask
+
+  function automatic int expected_code(input int even, input int odd, input bit decision);
+    int n_c = even + odd;
+    return 2 * n_c + ((n_c % 2) ^ decision);
+  endfunction
+
+  // CASES
+  task automatic run_cases();
+
+    // power-on reset
+    #10 rst_n = 1'b0;
+    #1 expect_sleep("as rst_n falls at power-on");
+    repeat (3) @(negedge clk);
+    expect_sleep("with rst_n held low at power-on");
+    #(ClockPeriod / 5) rst_n = 1'b1;
+    repeat (5) @(negedge clk);
+    expect_sleep("after power-on reset");
+
+    // whole range, every position more than 0.15 pixel from a bin edge
+    for (int mode = 0; mode < 2; mode++) begin
+      for (int tenths = 10; tenths <= 140; tenths++) begin
+        if (tenths % 5 != 2 && tenths % 5 != 3) continue;
+        run_fix($sformatf("range, fast %0d", mode), tenths / 10.0, mode ? 2.0 : 1.0, mode);
+        expect_result(2 * tenths / 10, 0, 0);
+        repeat (3) @(negedge clk);
+      end
+    end
+
+    // spot on a pixel centre: two neighbouring hot lines, the lower one taken
+    for (int pixel = 2; pixel <= 13; pixel++) begin
+      logic [7:0] tie;
+      run_fix("pixel centre", real'(pixel), 1.0, 0);
+      tie = pixel % 2 ? fix_win_e : fix_win_o;
+      if ($countones(tie) != 2)
+        fail($sformatf("model gave %0d hot lines in the group of the tie, expected 2", $countones(tie)));
+      expect_result(2 * pixel - 1, 0, 0);
+      repeat (3) @(negedge clk);
+    end
+
+    // dark: no hot line
+    for (int mode = 0; mode < 2; mode++) begin
+      run_fix($sformatf("dark, fast %0d", mode), 7.5, 0.0, mode);
+      if ($countones(fix_win_e) != 0 || $countones(fix_win_o) != 0)
+        fail("model gave a hot line in the dark");
+      expect_result(ErrorCode, 1, 0);
+      repeat (3) @(negedge clk);
+    end
+
+    // an error result is cleared by the next fix
+    run_fix("after an error", 6.8, 1.0, 0);
+    expect_result(13, 0, 0);
+    repeat (3) @(negedge clk);
+
+    // every one-hot pair and decision
+    for (int even = 0; even < 8; even++)
+      for (int odd = 0; odd < 8; odd++)
+        for (int decision = 0; decision < 2; decision++) begin
+          force_lines(8'(1 << even), 8'(1 << odd), decision);
+          run_fix($sformatf("one-hot %0d %0d dec %0d", even, odd, decision), 7.3, 2.0, 1);
+          expect_result(expected_code(even, odd, decision), 0, 0);
+          release_lines();
+          repeat (2) @(negedge clk);
+        end
+
+    // every neighbouring pair, in each group
+    for (int line = 0; line < 7; line++)
+      for (int decision = 0; decision < 2; decision++) begin
+        force_lines(8'(3 << line), 8'b0001_0000, decision);
+        run_fix($sformatf("even pair %0d-%0d dec %0d", line, line + 1, decision), 7.3, 2.0, 1);
+        expect_result(expected_code(line, 4, decision), 0, 0);
+        force_lines(8'b0000_1000, 8'(3 << line), decision);
+        run_fix($sformatf("odd pair %0d-%0d dec %0d", line, line + 1, decision), 7.3, 2.0, 1);
+        expect_result(expected_code(3, line, decision), 0, 0);
+        release_lines();
+        repeat (2) @(negedge clk);
+      end
+
+    // patterns other than one line or two neighbours
+    begin
+      logic [7:0] patterns [8] = '{8'b0000_0101, 8'b1000_0001, 8'b0100_0100, 8'b0000_0111,
+                                   8'b0110_1000, 8'b1111_1111, 8'b1010_1010, 8'b0000_0000};
+      foreach (patterns[index]) begin
+        force_lines(patterns[index], 8'b0000_1000, 1'b1);
+        run_fix($sformatf("even lines %b", patterns[index]), 7.3, 2.0, 1);
+        expect_result(ErrorCode, 1, 0);
+        force_lines(8'b0000_1000, patterns[index], 1'b0);
+        run_fix($sformatf("odd lines %b", patterns[index]), 7.3, 2.0, 1);
+        expect_result(ErrorCode, 1, 0);
+        release_lines();
+        repeat (2) @(negedge clk);
+      end
+    end
+
+    // clipped winner with a valid line pattern from the model
+    for (int mode = 0; mode < 2; mode++) begin
+      force_clip(1'b1);
+      run_fix($sformatf("clipped winner, fast %0d", mode), 5.3, mode ? 2.0 : 1.0, mode);
+      if (!($countones(fix_win_e) == 1 && $countones(fix_win_o) == 1))
+        fail($sformatf("model lines %b %b, expected one hot line in each group under the forced clip",
+                       fix_win_e, fix_win_o));
+      expect_result(ErrorCode, 1, 1);
+      release `CTRL.clip;
+      repeat (3) @(negedge clk);
+      run_fix("bright cleared by the next fix", 5.3, mode ? 2.0 : 1.0, mode);
+      expect_result(10, 0, 0);
+      repeat (3) @(negedge clk);
+    end
+
+    // from dark to ten times the nominal light
+    for (int position = 0; position < 2; position++) begin
+      real at = position ? 7.8 : 4.2;
+      real gains [10] = '{0.0, 0.1, 0.3, 0.5, 1.0, 1.5, 2.0, 3.0, 5.0, 10.0};
+      foreach (gains[index]) begin
+        run_fix("light", at, gains[index], 0);
+        expect_near(int'($floor(2.0 * at)));
+        repeat (3) @(negedge clk);
+      end
+    end
+
+    // start raised again during a fix, up to its last clocks, then nothing until the next start
+    begin
+      int clocks_in [4] = '{60, 133, 137, 138};
+      foreach (clocks_in[index]) begin
+        run_fix($sformatf("start again at clock %0d", clocks_in[index]), 9.7, 1.0, 0, 0, clocks_in[index]);
+        expect_result(19, 0, 0);
+        for (int k = 0; k < 30; k++) begin
+          @(negedge clk);
+          if (busy !== 1'b0 || `CTRL.en !== 1'b0) begin
+            fail($sformatf("busy %b en %b %0d clocks after the fix, expected no new fix", busy, `CTRL.en, k + 1));
+            break;
+          end
+        end
+      end
+    end
+
+    // fast is taken at start only
+    run_fix("fast raised during the fix", 3.7, 1.0, 0, 0, -1, 10);
+    expect_result(7, 0, 0);
+    repeat (3) @(negedge clk);
+    run_fix("fast dropped during the fix", 3.7, 2.0, 1, 0, -1, 10);
+    expect_result(7, 0, 0);
+    repeat (3) @(negedge clk);
+
+    // reset in every state, then a normal fix
+    begin
+      int clocks_in [10] = '{1, 2, 10, 26, 60, 130, 138, 140, 141, 150};
+      foreach (clocks_in[index]) begin
+        reset_fix($sformatf("reset at clock %0d", clocks_in[index]), clocks_in[index], 0);
+        run_fix("fix after reset", 11.2, 1.0, 0);
+        expect_result(22, 0, 0);
+        repeat (3) @(negedge clk);
+      end
+      reset_fix("reset at clock 60, fast", 60, 1);
+      run_fix("fix after reset", 11.2, 2.0, 1);
+      expect_result(22, 0, 0);
+      repeat (3) @(negedge clk);
+    end
+
+    // back to back at 100k fixes/s
+    begin
+      real positions [10] = '{2.2, 3.7, 5.3, 6.8, 8.3, 9.7, 11.2, 12.8, 1.3, 13.7};
+      for (int round = 0; round < 2; round++)
+        foreach (positions[index]) begin
+          run_fix("100k fixes/s", positions[index], 2.0, 1, 100);
+          expect_result(int'($floor(2.0 * positions[index])), 0, 0);
+        end
+    end
+
+  endtask
+
+  initial begin
+    run_cases();
+    repeat (5) @(negedge clk);
+    $display("%0d fixes, %0d clocks", fixes, clocks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,210 @@
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import bench as model  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+CELLS = ROOT / "tests/cases/model_cells.spice"
+PHOTODIODE = ROOT / "tests/cases/model_photodiode.spice"
+FOLDER = ROOT / "build/tests/model_params"
+VDD = 1.8
+
+# what the stand-in cells give, (value, tolerance)
+KNOWN = {
+    "pd_slew": (0.04, 0.0002), "dark_slew": (5e-4, 1e-5), "col_reset": (1.0, 0.001), "follower_gain": (0.75, 0.002),
+    "vref": (0.88, 0.0005), "cds_gain": (1.1, 0.003), "cds_offset": (-0.006, 0.0005), "cds_ceiling": (1.55, 0.001),
+    "wta_gain_even": (0.95, 0.002), "wta_offset_even": (0.006, 0.0005), "wta_gain_odd": (1.02, 0.002),
+    "wta_offset_odd": (-0.004, 0.0005), "y_ceiling_even": (1.47, 0.001), "y_ceiling_odd": (1.45, 0.001),
+    "tie_band": (0.03, 0.0005), "cmp_offset": (-0.003, 0.0006), "clip_trip_even": (1.40, 0.002),
+    "clip_trip_odd": (1.42, 0.002),
+}
+SWAPPED = {"ceiling_even": 1.45, "ceiling_odd": 1.47, "tie_even": 0.03, "tie_odd": 0.02, "trip_even": 1.42,
+           "trip_odd": 1.40, "cmp_offset": 0.004}
+
+
+class Failed(Exception):
+    pass
+
+
+def stand_in(name, settings=None, models=False, drop=None):
+    """A run folder with a header and stand-in cells, the cells' .param values changed as given."""
+    folder = FOLDER / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    header = f".temp 27\n.param vdd={VDD}\n"
+    if models:
+        header = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt\n" + header
+    (folder / "header.spice").write_text(header)
+    cells = CELLS.read_text()
+    for key, value in (settings or {}).items():
+        cells, count = re.subn(rf"(?m)^(\.param .*\b{key}=)\S+", rf"\g<1>{value}", cells)
+        if count != 1:
+            raise Failed(f"stand-in has no parameter {key}")
+    if drop:
+        cells = re.sub(rf"(?ms)^\.subckt {drop} .*?^\.ends {drop}\n", "", cells)
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def extraction(folder):
+    model.run_blocks(folder, folder / "header.spice", folder / "cells.spice", VDD, PHOTODIODE)
+    return model.parameters_from_logs(folder, VDD)
+
+
+def compare(found, expected):
+    wrong = [f"{name} = {found.get(name)!r} (expected {value:g} +- {tolerance:g})"
+             for name, (value, tolerance) in expected.items()
+             if name not in found or abs(found[name] - value) > tolerance]
+    if wrong:
+        raise Failed("; ".join(wrong))
+
+
+def must_fail(action):
+    try:
+        action()
+    except model.ModelError as failure:
+        return f"failed, as it must: {failure}"
+    raise Failed("extraction went through")
+
+
+def damaged_copy(name, source, change):
+    """A copy of a finished run's block logs with one of them changed."""
+    folder = FOLDER / name
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(FOLDER / source, folder)
+    change(model.block_folder(folder))
+    return folder
+
+
+def edit(path, pattern, replacement):
+    text, count = re.subn(pattern, replacement, path.read_text())
+    if count == 0:
+        raise Failed(f"nothing to change in {path.name}")
+    path.write_text(text)
+
+
+# CASES
+
+def known_answers():
+    parameters, fit = extraction(stand_in("known_answers", models=True))
+    compare(parameters, KNOWN)
+    figures = model.bench_figures(parameters, fit, 0, 7.5, 1.0)
+    compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5),
+                      "cds_offset_mv": (-6, 0.5), "cmp_offset_mv": (-3, 0.6), "swing_mv": (400, 2),
+                      "cds_fit_mv": (0, 0.1)})
+    return f"every parameter within tolerance, comparator {parameters['cmp_offset'] * 1000:.2f} mV"
+
+
+def swapped_groups():
+    parameters, fit = extraction(stand_in("swapped_groups", SWAPPED))
+    compare(parameters, {"tie_band": (0.03, 0.0005), "clip_trip_even": (1.42, 0.002),
+                         "clip_trip_odd": (1.40, 0.002), "y_ceiling_even": (1.45, 0.001),
+                         "y_ceiling_odd": (1.47, 0.001), "cmp_offset": (0.004, 0.0006)})
+    figures = model.bench_figures(parameters, fit, 0, 7.5, 1.0)
+    compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5)})
+    return "the odd group's trip and ceiling and the even group's tie band picked"
+
+
+def runner_hot_before_ramp():
+    return must_fail(lambda: extraction(stand_in("runner_hot_before_ramp", {"tie_even": 0.1})))
+
+
+def trip_outside_ramp():
+    return must_fail(lambda: extraction(stand_in("trip_outside_ramp", {"cmp_offset": 0.04})))
+
+
+def missing_cell():
+    return must_fail(lambda: extraction(stand_in("missing_cell", drop="core")))
+
+
+def missing_log():
+    folder = damaged_copy("missing_log", "known_answers", lambda blocks: (blocks / "clip.log").unlink())
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def missing_value():
+    folder = damaged_copy("missing_value", "known_answers",
+                          lambda blocks: edit(blocks / "comparator.log", r"(?m)^\s*diff_edge\s*=.*\n", ""))
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def garbled_value():
+    folder = damaged_copy("garbled_value", "known_answers",
+                          lambda blocks: edit(blocks / "readout.log", r"(?m)^(out3 = )(\S+)$", r"\g<1>1.22.16"))
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def failed_measure():
+    folder = damaged_copy("failed_measure", "known_answers",
+                          lambda blocks: edit(blocks / "wta.log", r"(?m)^(tie_odd_runner = .*)$",
+                                              r"\g<1>\nError: measure  t_tie_odd  when(WHEN) : out of interval"))
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def parameter_names():
+    for path in ("model/spotloc_model.sv", "model/spotloc_macro.sv"):
+        declared = set(re.findall(r"parameter real (\w+)", (ROOT / path).read_text()))
+        if declared != set(model.MODEL_NAMES.values()) | {"StepNs"}:
+            raise Failed(f"{path} declares {sorted(declared)}")
+    folder = FOLDER / "parameter_names"
+    folder.mkdir(parents=True, exist_ok=True)
+    model.parameter_file({name: 0.5 for name in KNOWN} | {"vdd": VDD}, folder / "spotloc_parameters.svh")
+    written = re.findall(r"\.(\w+)\(", (folder / "spotloc_parameters.svh").read_text())
+    if sorted(written) != sorted(model.MODEL_NAMES.values()):
+        raise Failed(f"parameter file sets {written}")
+    return f"{len(written)} parameters, each one in both modules and in the parameter file"
+
+
+def design_sweep():
+    misses = model.sweep_misses({}, FOLDER / "design_sweep")
+    if misses:
+        raise Failed(f"misses at design values: {misses}")
+    return "no miss at the design values"
+
+
+def miss_counted():
+    misses = model.sweep_misses({"cmp_offset": 0.1}, FOLDER / "miss_counted")
+    if not misses:
+        raise Failed("a 100 mV comparator offset gave no miss")
+    return f"a 100 mV comparator offset gives {len(misses)} misses"
+
+
+def flip_shift():
+    # dec is 1 while y_O - y_E exceeds the offset, and y_O - y_E falls as the
+    # spot moves up through 7.5, so a positive offset moves the flip down
+    design = model.model_flip({}, FOLDER / "flip_design")
+    shifted = model.model_flip({"cmp_offset": 0.014}, FOLDER / "flip_shifted")
+    shift = shifted - design
+    if abs(design - 7.5) > 0.002 or not -0.056 < shift < -0.044:
+        raise Failed(f"flip {design:.4f}, then {shifted:.4f} with 14 mV")
+    return f"flip {design:.4f} at design values, {shifted:.4f} with +14 mV, shift {shift:+.4f} pixel"
+
+
+CASES = [known_answers, swapped_groups, runner_hot_before_ramp, trip_outside_ramp, missing_cell, missing_log,
+         missing_value, garbled_value, failed_measure, parameter_names, design_sweep, miss_counted, flip_shift]
+
+
+def main():
+    chosen = [case for case in CASES if len(sys.argv) < 2 or case.__name__ in sys.argv[1:]]
+    failures = 0
+    for case in chosen:
+        try:
+            text = case()
+            print(f"PASS {case.__name__}: {text}")
+        except (Failed, model.ModelError) as failure:
+            failures += 1
+            print(f"FAIL {case.__name__}: {failure}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model_params: {len(chosen) - failures} of {len(chosen)} passed, "
+          f"{used.ru_utime + used.ru_stime:.0f} s of simulation")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

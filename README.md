@@ -46,8 +46,15 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core alone |
 | headroom of the winner's input device at the flag, 20 samples | 10 mV | 24.2 mV | ff_hot | 14.2 mV | core, clip schematic |
 | fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | tt and ss_cold, 4.2 and 7.8 | 0 | core in the slice |
+| model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | ⟪MISSES⟫ | every corner | 0 | model, parameters from block runs with the core |
+| model's delta flip against the transistors', typical | 0.05 pixel | ⟪FLIPERR⟫ pixel | tt | ⟪FLIPMARGIN⟫ pixel | model, and core in the slice |
+| controller bench around the model | 0 checks | 0 | 352 fixes | 0 | model and controller RTL |
+| controller outputs unknown after reset | 0 | 0 | | 0 | controller RTL |
+| violations after the stock flow | 0 | ⟪VIOL⟫ | | 0 | controller, routed |
+| setup slack, slow and fast corners, 5 % derate | 0 ns | ⟪SETUP⟫ ns | ⟪SETUPAT⟫ | ⟪SETUP⟫ ns | controller, routed |
+| hold slack, slow and fast corners, 5 % derate | 0 ns | ⟪HOLD⟫ ns | ⟪HOLDAT⟫ | ⟪HOLD⟫ ns | controller, routed |
 
-The last six rows are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice ends in SIGNOFF OPEN, with the model, logic and flow rows open (see Status).
+The six rows from "spot on a pixel centre" to "fixes more than one bin off" are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice ends in SIGNOFF OPEN, with the model, logic and flow rows open (see Status).
 
 ### Decision margin
 
@@ -71,6 +78,16 @@ The bench photodiode runs from dark to ten times the nominal light. Over the 20 
 
 The sixteen input devices of both winner-take-alls form one interdigitated row (even and odd alternating in pixel order, a dummy at each end) with the two followers side by side at its centre, each input's three mirror devices are stacked above it, and the comparator's input pair is placed A B B A between dummies. From the extraction by `signoff extract signoff/core.toml core`, y_e and y_o carry about 55 fF of wiring each inside the winner-take-all array and couple 0.045 and 0.035 fF to cmp_clk, which with about 0.25 pF on each line makes a difference in clock kick of under 0.1 mV. The picture is drawn by `layout/plot.py` from `build/layout/core.gds`.
 
+### Model and controller
+
+The real-number model (`model/spotloc_model.sv`) follows the slice from the photodiodes to dec and clip, and `model/spotloc_macro.sv` joins it to the controller. Its parameters come from four block runs of the transistor cells, with the extracted core, at the same corner, made by the model bench in every sign-off run (`model/README.md`). With them the model puts every position from 1.0 to 14.0 pixels that lies more than 0.15 pixel from a bin edge into its ideal bin at all three corners. The flip bench bisects whole-slice fixes near 7.5 pixels at tt and brackets the transistor flip to 0.0125 pixel at ⟪TFLIP⟫; the model's flip from the same corner's block runs is at ⟪MFLIP⟫. The model's parameters at each corner are in the datasheet.
+
+The controller's bench (`tb/spotloc_tb.sv`) runs 352 fixes through the model and checks every line clock by clock: the whole range in both exposure modes, dark, spots on pixel centres, every forced pattern of lines, a clipped winner, start during a fix, reset in every state and 20 back-to-back fixes at 100k fixes/s. It found one fault in the controller, a start raised in the last clocks of a fix that began a second fix at once, now fixed (see the failure notes). The reset test (`tb/reset_tb.sv`) leaves no output unknown. The stock OpenROAD flow (`flow/run.sh`, sky130hd) routes the controller with no violation: ⟪FLOWCELLS⟫.
+
+### Datasheet
+
+`doc/datasheet.rst` gives the design and its equations, the pins, the wake-up timing, the noise estimate at the decision, the sleep current by block, the light level at which the flag rises, and the main curves.
+
 ### Crossings
 
 `make crossings` runs the block benches and two fixes at ss -20 C 1.98 V, ff 85 C 1.62 V, and ss and ff with the passives at the opposite corner. Every row held there; the figures are in `doc/crossings.rst`.
@@ -88,7 +105,7 @@ make fix SPOT=5.3    # netlists, controller image, core layout and one fix at tt
 make test            # the measure tests and the whole sign-off; CI runs this through .ci/run
 ```
 
-`make layout` draws the core into `build/layout/core.gds`. `make signoff` runs both sign-off configurations, and `make crossings` the crossing corners.
+`make layout` draws the core into `build/layout/core.gds`. `make signoff` runs both sign-off configurations, and `make crossings` the crossing corners. Outside CI, `make noise` runs the noise estimate and `make plots` draws the datasheet's curves from the last `make signoff` (it installs matplotlib into a virtual environment under `build/`). `bash tb/run.sh` and `bash flow/run.sh` run the controller's bench and its flow alone.
 
 The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`):
 
@@ -99,7 +116,8 @@ The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROO
 | Icarus Verilog 13 with libvvp | the controller inside ngspice |
 | xschem | netlists of the leaf cells |
 | Magic, Netgen and KLayout | the core layout, its extraction, DRC and LVS |
-| Python 3 | the measure tests and the layout plot |
+| OpenROAD-flow-scripts with Yosys and OpenROAD (`FLOW_HOME`, default `/opt/orfs/flow`) | the controller's flow on sky130hd |
+| Python 3 | the model bench, the flip search, the measure and model tests, the plots |
 
 ## Status
 
@@ -113,8 +131,12 @@ The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROO
 | `spice/` | the levels above the leaves: `core.spice` (two wta8 and the strongarm) and `slice.spice` |
 | `layout/` | `core.tcl` (top cell, `make layout`), `wta.tcl` and `strongarm.tcl` (its two parts), `plot.py` (the layout picture) |
 | `rtl/` | the controller, `spotloc_ctrl.sv` |
-| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, fpn, wake, stab, sleep; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
-| `tests/` | tests of the benches' own measures on stand-in cells with known answers (`tests/cases`), and the planted faults (`tests/faults`) |
+| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, fpn, wake, stab, sleep, noise; `flip.py`, the flip search; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
+| `model/` | the real-number model, its macro view with the controller, the sweep bench and the model bench with its block runs |
+| `tb/` | the controller's self-checking bench, the reset test and their script |
+| `flow/` | the stock OpenROAD flow of the controller: script, configuration and constraints |
+| `tests/` | tests of the benches' own measures and of the model's parameter extraction on stand-in cells with known answers (`tests/cases`), and the planted faults (`tests/faults`) |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `crossings/` | the crossing corners, outside CI |
-| `doc/` | design review, failure notes, crossings and the core layout picture |
+| `noise/` | the noise estimate's configuration, outside CI |
+| `doc/` | datasheet, design review, failure notes, crossings, the plots and `plots.py`, which draws them |

@@ -1,0 +1,94 @@
+# Real-number model of the slice
+
+`spotloc_model.sv` follows the signal of the slice from the photodiodes to dec and clip, driven by the same control lines as the transistors. `spotloc_macro.sv` joins it to the controller (`rtl/spotloc_ctrl.sv`, unchanged), and is the view in which an integrator simulates the macro. Both compile with Icarus Verilog 13 (`iverilog -g2012`). The model is event-driven. Every node is brought up to date on each edge of a control line, on a change of spot or light, on each comparator clock, and every 100 ns while en is high.
+
+## Equations
+
+A spot at x lights pixel i with the profile g_i = exp(-(i - x)²/2). While rst is low, each photodiode falls as
+
+    pd_i(t) = vdd - (PdSlew · light · g_i + DarkSlew) · t,   never below ground
+
+and rst high holds it at vdd. The follower and select switch give the column
+
+    col_i = ColReset - FollowerGain · (vdd - pd_i),   never below ground, and 0 with sel low
+
+The CDS stage takes its reset sample col_ref when az opens, and its signal sample follows the column until smp falls. With az high the output is vref, and afterwards
+
+    out_i = min(vref + CdsGain · (col_ref - col_held) + CdsOffset, CdsCeiling)
+
+Even pixels feed one winner-take-all and odd pixels the other. Each follows the largest of its inputs:
+
+    y = min(vref + WtaGain · (max - vref) + WtaOffset, YCeiling)
+
+A line is hot when its cell carries more than a third of the group's cell current, which is the detector's threshold of 1.33 of the 4 units that reach the cells. We share the current as a weak-inversion pair would, with a slope of TieBand / ln 2, so a runner-up within TieBand of the winner keeps its line hot, and eight equal inputs (dark, autozero) leave every line low.
+
+On each rising edge of cmp_clk the comparator sets dec to 1 when y_O - y_E exceeds CmpOffset, and to 0 otherwise. The SR latch holds dec between clocks. clip is high while either group's largest input is above that group's ClipTrip. With en low, every output is low and dec is cleared.
+
+## Parameters
+
+The defaults are the architecture's design values at tt. The model bench replaces every one with figures from block runs at its own corner.
+
+| parameter | default | unit | set from |
+|---|---|---|---|
+| Vdd | 1.8 | V | the corner |
+| PdSlew | 0.040 | V/us per unit light | readout run, pd fall of the peak channel less the dark one over the 9.8 us after az |
+| DarkSlew | 0.00012 | V/us | readout run, pd fall of the dark channel |
+| ColReset | 0.90 | V | readout run, column of the dark channel at the end of reset |
+| FollowerGain | 0.80 | | readout run, column fall over pd fall, peak less dark |
+| Vref | 0.90 | V | readout run, the bias block's vref |
+| CdsGain | 1.0 | | readout run, output rise over column fall, peak less dark |
+| CdsOffset | 0 | V | readout run, dark output less vref and its own small signal |
+| CdsCeiling | 1.60 | V | readout run, output at ten times the light |
+| WtaGainEven, WtaGainOdd | 1.0 | | core run, y over the winner stepped 40 mV either side of the flip's level |
+| WtaOffsetEven, WtaOffsetOdd | 0 | V | core run, y at the flip's level, referred to a winner at vref |
+| YCeilingEven, YCeilingOdd | 1.49 | V | clip run, y with the winner at the supply |
+| TieBand | 0.025 | V | core run, runner-up ramped up to its winner until its line rises, the wider group |
+| CmpOffset | 0 | V | comparator run, trip of y_O - y_E |
+| ClipTripEven, ClipTripOdd | 1.44 | V | clip run, winner input at which clip rises |
+| StepNs | 100 | ns | update step while en is high |
+
+## Block runs
+
+`bench.py` writes four decks, each with the corner's models and cells from signoff, and runs them in `model_blocks/` of the run folder, two at a time. Signals and clocks come through 1 kOhm (control lines, into the drivers cell) or 10 kOhm (core inputs) with 2 ns edges, and the bias and drivers cells serve every run.
+
+| run | cells | stimulus | read |
+|---|---|---|---|
+| readout | pixel, cds, bias, drivers, core as the load | the fix sequence, five channels at 0, 0.32, 0.88, 1 and 10 times the light | pd and column when az opens and when smp falls, every output at the end of hold, vref |
+| clip | core, clip, bias, drivers | each group's winner ramped from vref + 0.2 V to the supply at 0.1 V/us, as in the clip bench | the winner at the flag's rise, y at the top |
+| core | core, clip as the load, bias, drivers | every input at the CDS level of a spot at 7.5, the winners stepped, then a runner-up of each group ramped up at 20 mV/us | y against the winner, the difference at which a runner-up's line rises |
+| comparator | core, clip as the load, bias, drivers | inputs as in the core run, y_O - y_E ramped from -25 to +25 mV at 10 mV/us, clock at 10 MHz | y_O - y_E before the edge that set dec and before the one before it |
+
+The core and comparator runs need the flip's level, so they run after the readout, with their inputs set from its parameters. A run that fails, or a value that is missing or not a number, stops the bench. So does a measure that fails, because ngspice then reports an error in the log.
+
+## Bench
+
+The signoff bench runs `bench.py` at each corner. After the block runs it writes the parameters to `model_sim/spotloc_parameters.svh` in the run folder, as a macro that a bench of the macro model can use too:
+
+```
+`include "spotloc_parameters.svh"
+spotloc_macro #(`SPOTLOC_PARAMETERS) macro (.*);
+```
+
+It then compiles `spotloc_sweep.sv` with them and runs three sets of fixes at the nominal light and normal exposure.
+
+| figure | meaning |
+|---|---|
+| misses | positions from 1.0 to 14.0 in 0.1 steps, more than 0.15 pixel from a bin edge, where n_I is not floor(2x) or error is set |
+| flip_px | spot position near 7.5 at which n_I steps from 14 to 15, bisected to 0.001 pixel |
+| clip_light | light, in units of the nominal spot, at which bright rises for a spot on pixel 7 or 8, the lower of the two |
+| swing_mv, dark_mv_per_us, follower_gain, col_reset_v, vref_v, cds_gain, cds_offset_mv, cds_ceiling_v | readout parameters, the swing over a 10 us exposure at the nominal light |
+| cds_fit_mv | largest miss of the straight CDS line at 0.32 and 0.88 of the light |
+| wta_gain_even, wta_gain_odd, wta_offset_even_mv, wta_offset_odd_mv, tie_band_mv | core run |
+| y_ceiling_v, clip_trip_v | clip run, the lower group |
+| cmp_offset_mv | comparator run |
+
+Other benches import `bench.py`: `extract(folder)` runs the block decks at the corner that signoff sets and returns the parameters, and `model_flip(parameters, folder)` returns flip_px. Both raise `ModelError`.
+
+`tests/model_params.py` runs the same decks on stand-in cells with known gains, offsets and trips (`tests/cases/model_*.spice`), damages their logs, and checks the model's flip against a forced comparator offset.
+
+## Limits
+
+- y is the largest input alone. In the transistors a runner-up also lifts y in weak inversion, by about 2 mV for a runner-up 116 mV down (the even group at 7.3, tt). Near 7.5 the two groups see the same runner-ups, so the flip does not move.
+- The CDS transfer is a straight line through the dark and peak channels. It misses the 0.32 and 0.88 channels by 1.0 to 1.6 mV, and the knee into the ceiling is not modelled.
+- The comparator has an offset and nothing else: no noise, no kickback and no metastable decisions.
+- Nothing draws mismatch, and the bias is taken as settled from the moment en rises.
