@@ -7,6 +7,8 @@
 
 * SUPPLY, BIAS AND CONTROL
 vdd vdd 0 {vdd}
+* The core's own configuration holds the drawn core alone, so its unit current
+* comes from a source here at the bias cell's design value.
 ibias 0 vbn 1u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ven en_b 0 0

@@ -8,9 +8,10 @@
 
 * SUPPLY, BIAS AND CONTROL
 vdd vdd 0 {vdd}
-ibias 0 vbn 1u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ven en_b 0 0
+* The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
+ven en 0 {vdd}
+ven_b en_b 0 0
+xbias vdd 0 en en_b vbn vref_bias bias
 * 10 MHz with 2 ns edges, first rising edge at 0.95 us
 vclk clk_source 0 pulse(0 {vdd} 0.95u 2n 2n 48n 100n)
 rclk clk_source cmp_clk 1k

@@ -44,7 +44,9 @@ For a spot between two pixels, the even and odd winners are the two pixels besid
 
    n_C = n_E + n_O, \qquad \Delta = n_C[0] \oplus dec, \qquad n_I = 2\,n_C + \Delta
 
-where :math:`n_E` and :math:`n_O` are the indices (0 to 7) of the hot lines. :math:`n_C` is the lower of the two pixels, and Δ says on which side of their midpoint the spot lies. n_I runs from 0 to 29, and the ideal result is :math:`\lfloor 2x \rfloor`, with bin edges at every multiple of 0.5 pixel. Two neighbouring hot lines in one group (a spot on a pixel centre) are read as the lower one, which is one of the two right answers. No hot line, or any other pattern, sets error, and n_i then reads 31.
+where :math:`n_E` and :math:`n_O` are the indices (0 to 7) of the hot lines. :math:`n_C` is the lower of the two pixels, and Δ says on which side of their midpoint the spot lies. n_I runs from 0 to 29, and the ideal result is :math:`\lfloor 2x \rfloor`, with bin edges at every multiple of 0.5 pixel.
+
+A spot on a pixel centre p lights the two pixels beside it equally, so one group shows two neighbouring lines around the other group's line p. The lower line is taken and Δ is set to 1, which gives :math:`2p - 1`, the ideal bin or one below it. Only the patterns that one spot can give are accepted: single lines of neighbouring pixels (:math:`n_E = n_O` or :math:`n_O + 1`), or one such pair around the other group's line. Anything else sets error, and n_i then reads 31: a group with no hot line (dark), pairs in both groups, a pair away from the other group's line, lines of pixels that are not neighbours, or three lines and more.
 
 Near a Δ edge such as 7.5 the difference :math:`y_O - y_E` moves by 0.88 of the peak CDS swing per pixel, about 0.27 V per pixel at tt. A decision offset :math:`V_{os}` therefore moves the Δ edge by
 
@@ -140,7 +142,7 @@ Controller (``spotloc_ctrl`` in ``rtl/spotloc_ctrl.sv``):
      - 1 from start to the end of the fix
    * - error
      - out
-     - with valid: no hot line in a group, a pattern other than one line or two neighbouring lines, or clip
+     - with valid: a line pattern that no single spot gives (no hot line in a group, among others), or clip
    * - bright
      - out
      - with valid: the fix ended with a clipped winner, so the light was too strong

@@ -168,3 +168,43 @@ The flag is an architecture change (a new block, a new slice output and a new co
      - low
      - The controller registers clip as its own output, bright, and still sets error with n_i = 31.
      - fix bench reads bright. The measure test fix_clipped and every strong-light fix read bright = 1, and every nominal fix bright = 0. The logic bench forces clip with the model's one-hot lines in both modes (error, n_i = 31, bright set, all cleared by the next fix) and sweeps the light from dark to ten times at 4.2 and 7.8 (ideal bin, one bin off, or error): 0 failures.
+
+Review of the model and the controller's bench
+----------------------------------------------
+
+A fresh reader worked the real-number model and the logic bench against the transistors, looking for a case that the model gets right and the transistors get wrong, with four transistor fixes and Icarus runs of the model. Each of the four findings was fixed. The change to the controller's error rule that MR1 called for was reviewed by a second fresh reader before it was built, who worked every spot position from -1.5 to 16.5 and light from dark to ten times through it (22,743 model fixes at three corners) and found one more case (RR1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - MR1
+     - ff_hot, spot 7.7, ten times the light, on transistors: both groups hold a pair (win_e3 and 4, win_o3 and 4). With clip low the controller would return 12 against an ideal 15 with error low. A pair away from the other group's line and lines of pixels that are not neighbours also gave valid codes.
+     - medium
+     - Error also on pairs in both groups, on an even pair {k, k+1} without odd line k, on an odd pair {k, k+1} without even line k+1, and on single lines with n_E not n_O or n_O + 1.
+     - logic bench: every one-hot pair of lines with both decisions, every pair against every single line of the other group, all 49 double pairs, and a light sweep with clip held low at six positions from one to ten times the light: 0 failures. The controller without the new rule and the delta of RR1 fails 424 of its checks. The pixel-centre rows (3.0 and 8.0, every corner) still end without error.
+   * - RR1
+     - With clip low, a pair around the other group's pixel p forms at the CDS ceiling up to 0.3 pixel from p, the centre ties with the pair, and dec follows the comparator's offset: ff_hot 5.25 at five times the light gave 8 against 10, tt 9.1 gave 16 against 18, with error low.
+     - medium
+     - When a pair is accepted, delta is set to 1 whatever dec says, so the result is 2p - 1, the ideal bin or one below for a spot within half a pixel of p. With clip working no result changes: every accepted pair already had the matching dec.
+     - logic bench: every accepted pair expects 2p - 1 for both decisions, and the clip-low sweep includes 3.35, 5.25 and 9.1: 0 failures. A spot from 14.5 to 14.85 at ten times the light with clip low still gives 27 against 29, at the end of the array, so there the flag is the only guard.
+   * - MR2
+     - The model took y as the largest input. On transistors M_F carries the sum of the mirrored currents, so y is a soft maximum. At tt, 7.3 and 0.25 times the light y_O - y_E is +4.18 mV on transistors and was +13.84 mV in the model, and at ss_cold, 2.2 and 0.3 times, -7.30 mV against -20.62 mV.
+     - medium
+     - y = s ln sum exp(out_k / s), with s = TieBand / ln 2, before the follower's gain, offset and ceiling. The follower's gain and offset are now referred to that soft maximum of the measured inputs, so the lift is not counted twice.
+     - With the tt and ss_cold block runs the model gives +4.02 mV and -7.54 mV in the two cases, and y_E at ff_hot, 7.7, nominal light within 0.23 mV of the transistors. The model test soft_maximum checks the lift of two equal inputs (exactly TieBand) and of eight (3 TieBand), and fails a doubled slope, a swapped sign and a lift added after the gain. The model is checked down to 0.25 times the light, on nominal runs only.
+   * - MR3
+     - The clip, dark and offset benches set vbn from an ideal 1 uA source at every corner, while the bias cell's unit is 0.15 I_REF (0.76 uA at ss_cold, more at ff_hot). The clip trip at ff_hot sat about 40 mV high, so the README's light at which the flag rises (1.9 times at ff_hot) was wrong.
+     - medium
+     - These benches run the slice's own bias cell. The decide bench stays on a 1 uA source (the bias cell's unit at tt), because the core's own configuration of kind analog holds only the drawn core, and a cell without layout fails its spec there.
+     - clip bench at ff_hot with the bias cell, nominal: trip 1.646 V, 44 mV left on the winner's input device; the model's clip block run gives 1.6457 V. clip_headroom over 20 samples at every corner: ⟪CLIPHEAD⟫. The light at which the flag rises is now the model's figure at each corner.
+   * - MR4
+     - Above about three times the light the CDS output falls as light rises (ff_hot, 7.7: 1.769 V at three times, 1.707 V at 9.6 times). The model read its ceiling at ten times, 63 mV low, and bright_silent skipped ff_hot, where the ceiling is only 60 mV above the flag's trip.
+     - low
+     - The readout block run has a channel at three times the light, the ceiling is the highest bright output, and the fall is listed among the model's limits. bright_silent runs at every corner.
+     - model bench at ff_hot: ceiling 1.7672 V from the three-times channel, against 1.769 V on transistors, and a fall of 61.7 mV to ten times. The model test bright_ceiling checks the choice. bright_silent at ff_hot, 4.2 and 7.8, three and ten times the light: ⟪BRIGHTFF⟫.

@@ -26,12 +26,15 @@ SIGNAL_US = SMP_END_US - AZ_END_US
 EXPOSURE_US = SMP_END_US - RESET_END_US
 
 # light of each readout channel: dark, the same-parity neighbours and the two
-# winners at the flip near 7.5, the spot's peak, and strong light for the ceiling
-LIGHTS = [0.0, math.exp(-1.5 ** 2 / 2), math.exp(-0.5 ** 2 / 2), 1.0, 10.0]
-DARK, NEIGHBOUR, FLIP, PEAK, STRONG = range(len(LIGHTS))
+# winners at the flip near 7.5, the spot's peak, and two bright channels for the
+# ceiling. The CDS output peaks near three times the light and falls beyond it,
+# so the ceiling is the higher of the two bright channels.
+LIGHTS = [0.0, math.exp(-1.5 ** 2 / 2), math.exp(-0.5 ** 2 / 2), 1.0, 3.0, 10.0]
+DARK, NEIGHBOUR, FLIP, PEAK, BRIGHT, STRONG = range(len(LIGHTS))
 
 FLIP_SPOT = 7.5
 STEP_V = 0.04           # winner steps either side of the flip's level
+STEPS = ("low", "mid", "high")
 TIE_START_V = 0.08      # runner-up start below the winner
 TIE_RATE = 2e4          # V/s
 CMP_SPAN_V = 0.05       # y_O - y_E ramp, centred on zero
@@ -58,6 +61,17 @@ class NoFlip(ModelError):
 
 def profile(pixel, spot):
     return math.exp(-(pixel - spot) ** 2 / 2)
+
+
+def slope(tie_band):
+    """Weak-inversion slope of the winner-take-all, as the model takes it from the tie band."""
+    return tie_band / math.log(2)
+
+
+def soft_maximum(levels, width):
+    """width ln sum exp(level / width), the level that y follows in the model."""
+    top = max(levels)
+    return top + width * math.log(sum(math.exp((level - top) / width) for level in levels))
 
 
 def cds_level(parameters, light):
@@ -116,9 +130,12 @@ def readout_deck(header, netlist, photodiode=PHOTODIODE):
                         f"xpixel{index} vdd 0 pd{index} rst_b sel_int col{index} pixel\n"
                         f"xcds{index} vdd 0 col{index} out{index} vref vbn smp_int smp_b az_int az_b en_b cds\n")
     # dark, neighbour and peak on the even winner-take-all, the flip's level
-    # and strong light on the odd one; the inputs left over sit at vref
+    # and both bright channels on the odd one; the inputs left over sit at vref.
+    # Keep the even winner below its clip level: a second clipped group kicks
+    # vref through the inputs tied to it, late in the exposure, and that moved
+    # every output by 0.5 mV at tt.
     even = [f"out{DARK}", f"out{NEIGHBOUR}", f"out{PEAK}"] + ["vref"] * 5
-    odd = [f"out{FLIP}", f"out{STRONG}"] + ["vref"] * 6
+    odd = [f"out{FLIP}", f"out{STRONG}", f"out{BRIGHT}"] + ["vref"] * 5
     az_ns, smp_ns = AZ_END_US * 1000 + 1, SMP_END_US * 1000 + 1
     measures = [f"meas tran col_reset find v(col{DARK}) at={RESET_END_US - 0.01}u",
                 f"meas tran vref_v find v(vref) at={HOLD_US}u"]
@@ -131,7 +148,7 @@ def readout_deck(header, netlist, photodiode=PHOTODIODE):
         measures.append(f"meas tran out{index} find v(out{index}) at={HOLD_US}u")
         names.append(f"out{index}")
     saved = " ".join(f"pd{index} col{index} out{index}" for index in range(len(LIGHTS)))
-    return f"""Readout block run: pixels and CDS stages at five light levels
+    return f"""Readout block run: pixels and CDS stages at six light levels
 .include {header}
 .include {netlist}
 .include {photodiode}
@@ -188,8 +205,8 @@ def wta_deck(header, netlist, parameters):
     odd = [f"ino{index}" for index in range(8)]
     names = []
     measures = []
-    for step, at in (("low", 2.25), ("mid", 3.05), ("high", 3.85)):
-        for node in ("ine4", "ino3", "y_e", "y_o"):
+    for step, at in zip(STEPS, (2.25, 3.05, 3.85)):
+        for node in even + odd + ["y_e", "y_o"]:
             measures.append(f"meas tran {node}_{step} find v({node}) at={at}u")
             names.append(f"{node}_{step}")
     measures += [
@@ -217,7 +234,7 @@ def wta_deck(header, netlist, parameters):
 {core_instance(even, odd)}xclip vdd 0 vbn en_b y_e y_o clip clip
 
 .control
-save ine3 ine4 ino3 ino4 y_e y_o win_e3 win_o4
+save {' '.join(even + odd)} y_e y_o win_e3 win_o4
 tran 2n {tie_end + 0.1:.4f}u 0 5n
 let half = {parameters['vdd'] / 2}
 {chr(10).join(measures)}
@@ -401,31 +418,39 @@ def readout_parameters(figures, vdd):
         "follower_gain": (drop[PEAK] - drop[DARK]) / lit,
         "vref": figures["vref_v"],
         "cds_gain": (out[PEAK] - out[DARK]) / (drop[PEAK] - drop[DARK]),
-        "cds_ceiling": out[STRONG],
+        "cds_ceiling": max(out[BRIGHT], out[STRONG]),
     }
     parameters["cds_offset"] = out[DARK] - parameters["vref"] - parameters["cds_gain"] * drop[DARK]
     if parameters["cds_ceiling"] <= out[PEAK]:
-        raise ModelError(f"readout: strong light gave {out[STRONG]:.4f} V, not above the peak's {out[PEAK]:.4f} V")
+        raise ModelError(f"readout: bright light gave {out[BRIGHT]:.4f} and {out[STRONG]:.4f} V, "
+                         f"not above the peak's {out[PEAK]:.4f} V")
     # the two channels between dark and peak show how far a straight line misses
     fit = [abs(cds_level(parameters, LIGHTS[index]) - out[index]) for index in (NEIGHBOUR, FLIP)]
-    return parameters, max(fit)
+    return parameters, {"fit": max(fit), "fall": parameters["cds_ceiling"] - out[STRONG]}
 
 
 def wta_parameters(figures, vref):
-    parameters = {}
-    for group, winner, runner in (("even", "ine4", "ine3"), ("odd", "ino3", "ino4")):
-        y = "y_e" if group == "even" else "y_o"
-        rise = figures[f"{winner}_high"] - figures[f"{winner}_low"]
-        if rise <= 0:
-            raise ModelError(f"wta: the {group} winner did not step up")
-        gain = (figures[f"{y}_high"] - figures[f"{y}_low"]) / rise
-        parameters[f"wta_gain_{group}"] = gain
-        parameters[f"wta_offset_{group}"] = figures[f"{y}_mid"] - vref - gain * (figures[f"{winner}_mid"] - vref)
     if figures["runner_low"] != 1:
         raise ModelError("wta: a runner-up's line was hot before its ramp")
     bands = [figures["tie_even_winner"] - figures["tie_even_runner"],
              figures["tie_odd_winner"] - figures["tie_odd_runner"]]
-    parameters["tie_band"] = max(bands)
+    parameters = {"tie_band": max(bands)}
+    if parameters["tie_band"] <= 0:
+        raise ModelError(f"wta: tie band {parameters['tie_band'] * 1000:.2f} mV")
+
+    # The runner-ups already lift y in this run. Gain and offset are referred
+    # to the soft maximum of the inputs, so that the model does not add the
+    # lift a second time.
+    width = slope(parameters["tie_band"])
+    for group, prefix, y in (("even", "ine", "y_e"), ("odd", "ino", "y_o")):
+        soft = {step: soft_maximum([figures[f"{prefix}{index}_{step}"] for index in range(8)], width)
+                for step in STEPS}
+        rise = soft["high"] - soft["low"]
+        if rise <= 0:
+            raise ModelError(f"wta: the {group} winner did not step up")
+        gain = (figures[f"{y}_high"] - figures[f"{y}_low"]) / rise
+        parameters[f"wta_gain_{group}"] = gain
+        parameters[f"wta_offset_{group}"] = figures[f"{y}_mid"] - vref - gain * (soft["mid"] - vref)
     return parameters
 
 
@@ -452,26 +477,26 @@ def run_blocks(folder, header, netlist, vdd, photodiode=PHOTODIODE):
     blocks = block_folder(folder)
     first = run_decks(blocks, {"readout": readout_deck(header, netlist, photodiode),
                                "clip": clip_deck(header, netlist, vdd)})
-    readout, _ = readout_parameters(first["readout"], vdd)
+    readout = readout_parameters(first["readout"], vdd)[0]
     run_decks(blocks, {"wta": wta_deck(header, netlist, readout),
                        "comparator": comparator_deck(header, netlist, readout)})
 
 
 def parameters_from_logs(folder, vdd):
-    """Every model parameter from the block logs in folder/model_blocks, and the readout's straight-line miss."""
+    """Every model parameter from the block logs in folder/model_blocks, and the readout's fit and fall."""
     blocks = block_folder(folder)
-    readout, fit = readout_parameters(read_figures(blocks / "readout.log", readout_deck("", "")[1]), vdd)
+    readout, checks = readout_parameters(read_figures(blocks / "readout.log", readout_deck("", "")[1]), vdd)
     parameters = dict(readout)
     parameters.update(wta_parameters(read_figures(blocks / "wta.log", wta_deck("", "", readout)[1]),
                                      readout["vref"]))
     parameters.update(comparator_parameters(read_figures(blocks / "comparator.log",
                                                          comparator_deck("", "", readout)[1])))
     parameters.update(clip_parameters(read_figures(blocks / "clip.log", clip_deck("", "", vdd)[1])))
-    return parameters, fit
+    return parameters, checks
 
 
 def corner_parameters(folder):
-    """Block runs at the corner that signoff sets; the parameters and the readout's straight-line miss."""
+    """Block runs at the corner that signoff sets; the parameters and the readout's fit and fall."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -547,7 +572,7 @@ def sweep_misses(parameters, folder):
 
 # BENCH
 
-def bench_figures(parameters, fit, misses, flip, light):
+def bench_figures(parameters, checks, misses, flip, light):
     """What the bench prints; where the groups differ, the worse of the two."""
     return {
         "misses": misses,
@@ -561,7 +586,8 @@ def bench_figures(parameters, fit, misses, flip, light):
         "cds_gain": parameters["cds_gain"],
         "cds_offset_mv": parameters["cds_offset"] * 1000,
         "cds_ceiling_v": parameters["cds_ceiling"],
-        "cds_fit_mv": fit * 1000,
+        "cds_fit_mv": checks["fit"] * 1000,
+        "cds_fall_mv": checks["fall"] * 1000,
         "wta_gain_even": parameters["wta_gain_even"],
         "wta_gain_odd": parameters["wta_gain_odd"],
         "wta_offset_even_mv": parameters["wta_offset_even"] * 1000,
@@ -578,10 +604,11 @@ def main():
     if not folder.is_dir():
         raise ModelError("SIGNOFF_DIR is not a folder")
     with (folder / "model.log").open("w") as log:
-        parameters, fit = corner_parameters(folder)
+        parameters, checks = corner_parameters(folder)
         for name, value in parameters.items():
             log.write(f"{name} {value:.6g}\n")
-        log.write(f"straight-line miss of the CDS output between dark and peak {fit * 1000:.2f} mV\n")
+        log.write(f"straight-line miss of the CDS output between dark and peak {checks['fit'] * 1000:.2f} mV\n")
+        log.write(f"fall of the CDS output from its ceiling to ten times the light {checks['fall'] * 1000:.2f} mV\n")
         misses = sweep_misses(parameters, folder)
         for position, code, error in misses:
             log.write(f"miss at {position:.1f}: n_I {code}, error {error}\n")
@@ -596,7 +623,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         log.write(f"CPU of the simulations {used.ru_utime + used.ru_stime:.1f} s\n")
 
-    figures = bench_figures(parameters, fit, len(misses), flip, light)
+    figures = bench_figures(parameters, checks, len(misses), flip, light)
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")

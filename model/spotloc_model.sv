@@ -35,9 +35,8 @@ module spotloc_model #(
   localparam int  Pixels = 16;
   localparam real HotShare = 1.0 / 3.0;  // detector threshold, 1.33 of the 4 units in the cells
 
-  // The detector compares each cell's share of the group current with
-  // HotShare. The slope is set so that two inputs TieBand apart split the
-  // current exactly at that share.
+  // The cells share the tail as a weak-inversion group would, with this slope.
+  // Two inputs TieBand apart split the current exactly at the detector's share.
   localparam real Slope = TieBand / $ln(1.0 / HotShare - 1.0);
 
   real pd [Pixels];
@@ -45,7 +44,9 @@ module spotloc_model #(
   real col_ref [Pixels];   // reset sample, taken when az opens
   real col_held [Pixels];  // signal sample, held when smp falls
   real out [Pixels];
-  real y_e, y_o, top_e, top_o;
+  real top_e, top_o;    // largest input of each group
+  real soft_e, soft_o;  // soft maximum of each group
+  real y_e, y_o;
 
   real  last_ns, spot_was, light_was;
   logic rst_was, smp_was, az_was;
@@ -96,22 +97,7 @@ module spotloc_model #(
     light_was = light;
     if (rst) for (int i = 0; i < Pixels; i++) pd[i] = Vdd;
 
-    // winner-take-alls
-    top_e = out[0];
-    top_o = out[1];
-    for (int k = 1; k < Pixels / 2; k++) begin
-      if (out[2 * k] > top_e) top_e = out[2 * k];
-      if (out[2 * k + 1] > top_o) top_o = out[2 * k + 1];
-    end
-    y_e = Vref + WtaGainEven * (top_e - Vref) + WtaOffsetEven;
-    y_o = Vref + WtaGainOdd * (top_o - Vref) + WtaOffsetOdd;
-    if (y_e > YCeilingEven) y_e = YCeilingEven;
-    if (y_o > YCeilingOdd) y_o = YCeilingOdd;
-    win_e = hot_lines(0, top_e);
-    win_o = hot_lines(1, top_o);
-
-    // clipped-winner flag
-    clip = top_e > ClipTripEven || top_o > ClipTripOdd;
+    settle_winners();
 
     // power-down
     if (en !== 1'b1) begin
@@ -123,6 +109,45 @@ module spotloc_model #(
       dec = 1'b0;
     end
   endtask
+
+  // WINNER-TAKE-ALLS
+  // M_F carries the sum of the mirrored cell currents, so y follows the soft
+  // maximum of the group's inputs, s ln sum exp(out_k / s) with s = Slope. A
+  // runner-up within a few s of the winner lifts y, and eight equal inputs
+  // lift it by s ln 8. The clip flag watches y and sees the same lift.
+  task settle_winners();
+    top_e = largest(0);
+    top_o = largest(1);
+    soft_e = soft_maximum(0, top_e);
+    soft_o = soft_maximum(1, top_o);
+
+    y_e = Vref + WtaGainEven * (soft_e - Vref) + WtaOffsetEven;
+    y_o = Vref + WtaGainOdd * (soft_o - Vref) + WtaOffsetOdd;
+    if (y_e > YCeilingEven) y_e = YCeilingEven;
+    if (y_o > YCeilingOdd) y_o = YCeilingOdd;
+
+    win_e = hot_lines(0, top_e);
+    win_o = hot_lines(1, top_o);
+    clip = soft_e > ClipTripEven || soft_o > ClipTripOdd;
+  endtask
+
+  function automatic real largest(input int parity);
+    real top;
+
+    top = out[parity];
+    for (int k = 1; k < 8; k++)
+      if (out[2 * k + parity] > top) top = out[2 * k + parity];
+    return top;
+  endfunction
+
+  // Taken about the largest input, so that no exponential overflows.
+  function automatic real soft_maximum(input int parity, input real top);
+    real total;
+
+    total = 0.0;
+    for (int k = 0; k < 8; k++) total += $exp((out[2 * k + parity] - top) / Slope);
+    return top + Slope * $ln(total);
+  endfunction
 
   function automatic logic [7:0] hot_lines(input int parity, input real top);
     real weight [8];

@@ -1,4 +1,4 @@
-// Fixes of the macro model for its command bench: position sweep, delta flip and clipped-winner light.
+// Fixes of the macro model for its command bench: position sweep, delta flip, clipped-winner light and delta margin.
 `timescale 1ns / 1ps
 `include "spotloc_parameters.svh"
 
@@ -78,6 +78,24 @@ module spotloc_sweep;
     $display("clip_light = %0.4f", lowest);
   endtask
 
+  // DELTA MARGIN
+  // y_O - y_E as the comparator sees it, for one fix at +spot= and +light=.
+  task automatic margin();
+    real position = FlipLow, level = 1.0, even, odd;
+    void'($value$plusargs("spot=%f", position));
+    void'($value$plusargs("light=%f", level));
+    fork
+      @(posedge macro.cmp_clk) begin
+        even = macro.slice.y_e;
+        odd = macro.slice.y_o;
+      end
+    join_none
+    fix(position, level);
+    $display("margin spot %0.4f light %0.4f: n_I %0d error %0d, y_E %0.5f V, y_O %0.5f V", position, level, n_i, error,
+             even, odd);
+    $display("margin_mv = %0.4f", (odd - even) * 1000.0);
+  endtask
+
   initial begin
     #(ClockPeriod * 2.2) rst_n = 1'b1;
     if ($test$plusargs("sweep"))
@@ -87,6 +105,7 @@ module spotloc_sweep;
       end
     if ($test$plusargs("flip")) flip();
     if ($test$plusargs("clip")) clip_light();
+    if ($test$plusargs("margin")) margin();
     $finish;
   end
 

@@ -43,25 +43,39 @@ module spotloc_ctrl #(
   logic       fast_fix;
 
   // WINNER LINES
-  // One hot line gives its index. Two neighbouring hot lines are a spot
-  // close to a pixel centre, where either pixel is a right answer, so the
-  // lower one is taken. Any other pattern is an error.
-  function automatic logic [3:0] encode(input logic [7:0] lines);
+  // Each group gives the index of its one hot line, or the lower of two neighbouring
+  // lines. A valid result needs n_E = n_O or n_O + 1 from single lines, n_E = n_O from
+  // an even pair (odd line k inside even lines k, k+1) and n_E = n_O + 1 from an odd
+  // pair, and any other pattern is an error.
+  function automatic logic [4:0] encode(input logic [7:0] lines);
     for (int k = 0; k < 8; k++) begin
-      if (lines == 8'(1 << k) || (k < 7 && lines == 8'(3 << k)))
-        return {1'b1, 3'(k)};
+      if (lines == 8'(1 << k))
+        return {2'b10, 3'(k)};
+      if (k < 7 && lines == 8'(3 << k))
+        return {2'b11, 3'(k)};
     end
-    return 4'b0;
+    return 5'b0;
   endfunction
 
-  logic [3:0] code_e, code_o;
+  logic       found_e, found_o;
+  logic       pair_e, pair_o;
+  logic [2:0] n_e, n_o;
+  logic       neighbours;
   logic [3:0] n_c;
   logic       delta;
 
-  assign code_e = encode(win_e);
-  assign code_o = encode(win_o);
-  assign n_c    = {1'b0, code_e[2:0]} + {1'b0, code_o[2:0]};
-  assign delta  = n_c[0] ^ dec;
+  assign {found_e, pair_e, n_e} = encode(win_e);
+  assign {found_o, pair_o, n_o} = encode(win_o);
+
+  // Two pairs fail as well, because each branch rejects one of them.
+  assign neighbours = found_e && found_o &&
+                      (n_e == n_o ? !pair_o : {1'b0, n_e} == {1'b0, n_o} + 4'd1 && !pair_e);
+
+  // A pair lies around the other group's pixel p, so the spot is within half a
+  // pixel of p and 2p - 1 is right or one bin low. delta is then set without dec,
+  // which under strong light no longer says which side is brighter.
+  assign n_c   = {1'b0, n_e} + {1'b0, n_o};
+  assign delta = pair_e || pair_o || (n_c[0] ^ dec);
 
   // SEQUENCE
   // The synchronizer is held clear while a fix runs. A start raised in the last
@@ -126,7 +140,7 @@ module spotloc_ctrl #(
           count  <= '0;
           valid  <= 1'b1;
           bright <= clip;
-          if (code_e[3] && code_o[3] && !clip) begin
+          if (neighbours && !clip) begin
             n_i   <= {n_c, delta};
             error <= 1'b0;
           end else begin

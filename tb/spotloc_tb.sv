@@ -293,6 +293,34 @@ module spotloc_tb;
     return 2 * n_c + ((n_c % 2) ^ decision);
   endfunction
 
+  // Result from the hot pixels, even line k being pixel 2k and odd line k pixel 2k + 1.
+  // One spot lights a run of two neighbouring pixels, or three around a pixel centre,
+  // and n_C is the first pixel of the run. Anything else must end in error.
+  function automatic int expected_from_pixels(input logic [7:0] even, input logic [7:0] odd,
+                                              input bit decision);
+    logic [15:0] pixels;
+    int          first = -1, last = -1;
+
+    for (int k = 0; k < 8; k++) begin
+      pixels[2 * k] = even[k];
+      pixels[2 * k + 1] = odd[k];
+    end
+    for (int pixel = 0; pixel < 16; pixel++)
+      if (pixels[pixel]) begin
+        if (first < 0) first = pixel;
+        last = pixel;
+      end
+
+    if (first < 0 || last - first < 1 || last - first > 2 || $countones(pixels) != last - first + 1)
+      return ErrorCode;
+    return 2 * first + (last - first == 2 ? 1 : (first % 2) ^ decision);
+  endfunction
+
+  task automatic expect_pixels(input logic [7:0] even, input logic [7:0] odd, input bit decision);
+    int code = expected_from_pixels(even, odd, decision);
+    expect_result(code, code == ErrorCode, 0);
+  endtask
+
   // CASES
   task automatic run_cases();
 
@@ -340,26 +368,52 @@ module spotloc_tb;
     expect_result(13, 0, 0);
     repeat (3) @(negedge clk);
 
-    // every one-hot pair and decision
+    // every one-hot pair and decision, valid only for neighbouring pixels
     for (int even = 0; even < 8; even++)
       for (int odd = 0; odd < 8; odd++)
         for (int decision = 0; decision < 2; decision++) begin
           force_lines(8'(1 << even), 8'(1 << odd), decision);
           run_fix($sformatf("one-hot %0d %0d dec %0d", even, odd, decision), 7.3, 2.0, 1);
-          expect_result(expected_code(even, odd, decision), 0, 0);
+          if (even == odd || even == odd + 1)
+            expect_result(expected_code(even, odd, decision), 0, 0);
+          else
+            expect_result(ErrorCode, 1, 0);
           release_lines();
           repeat (2) @(negedge clk);
         end
 
-    // every neighbouring pair, in each group
-    for (int line = 0; line < 7; line++)
-      for (int decision = 0; decision < 2; decision++) begin
-        force_lines(8'(3 << line), 8'b0001_0000, decision);
-        run_fix($sformatf("even pair %0d-%0d dec %0d", line, line + 1, decision), 7.3, 2.0, 1);
-        expect_result(expected_code(line, 4, decision), 0, 0);
-        force_lines(8'b0000_1000, 8'(3 << line), decision);
-        run_fix($sformatf("odd pair %0d-%0d dec %0d", line, line + 1, decision), 7.3, 2.0, 1);
-        expect_result(expected_code(3, line, decision), 0, 0);
+    // a pair in one group against every line of the other, valid only when it straddles that line
+    for (int pair = 0; pair < 7; pair++)
+      for (int line = 0; line < 8; line++)
+        for (int decision = 0; decision < 2; decision++) begin
+          if (decision == 1 && line != pair && line != pair + 1) continue;
+
+          force_lines(8'(3 << pair), 8'(1 << line), decision);
+          run_fix($sformatf("even pair %0d-%0d odd %0d dec %0d", pair, pair + 1, line, decision), 7.3, 2.0, 1);
+          if (line == pair)
+            expect_result(4 * pair + 1, 0, 0);
+          else
+            expect_result(ErrorCode, 1, 0);
+          expect_pixels(forced_win_e, forced_win_o, forced_dec);
+
+          force_lines(8'(1 << line), 8'(3 << pair), decision);
+          run_fix($sformatf("odd pair %0d-%0d even %0d dec %0d", pair, pair + 1, line, decision), 7.3, 2.0, 1);
+          if (line == pair + 1)
+            expect_result(2 * (line + pair) + 1, 0, 0);
+          else
+            expect_result(ErrorCode, 1, 0);
+          expect_pixels(forced_win_e, forced_win_o, forced_dec);
+
+          release_lines();
+          repeat (2) @(negedge clk);
+        end
+
+    // a pair in both groups
+    for (int even = 0; even < 7; even++)
+      for (int odd = 0; odd < 7; odd++) begin
+        force_lines(8'(3 << even), 8'(3 << odd), 1'((even + odd) % 2));
+        run_fix($sformatf("even pair %0d-%0d odd pair %0d-%0d", even, even + 1, odd, odd + 1), 7.3, 2.0, 1);
+        expect_result(ErrorCode, 1, 0);
         release_lines();
         repeat (2) @(negedge clk);
       end
@@ -404,6 +458,19 @@ module spotloc_tb;
         expect_near(int'($floor(2.0 * at)));
         repeat (3) @(negedge clk);
       end
+    end
+
+    // strong light with the clip flag held low, so the encoder alone guards the result
+    begin
+      real positions [6] = '{3.35, 5.25, 5.3, 7.7, 9.1, 9.7};
+      force_clip(1'b0);
+      foreach (positions[index])
+        for (int gain = 1; gain <= 10; gain++) begin
+          run_fix("light, clip held low", positions[index], real'(gain), 0);
+          expect_near(int'($floor(2.0 * positions[index])));
+          repeat (3) @(negedge clk);
+        end
+      release `CTRL.clip;
     end
 
     // start raised again during a fix, up to its last clocks, then nothing until the next start

@@ -1,7 +1,9 @@
+import math
 import os
 import re
 import resource
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -92,23 +94,97 @@ def edit(path, pattern, replacement):
 # CASES
 
 def known_answers():
-    parameters, fit = extraction(stand_in("known_answers", models=True))
+    parameters, checks = extraction(stand_in("known_answers", models=True))
     compare(parameters, KNOWN)
-    figures = model.bench_figures(parameters, fit, 0, 7.5, 1.0)
+    figures = model.bench_figures(parameters, checks, 0, 7.5, 1.0)
     compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5),
                       "cds_offset_mv": (-6, 0.5), "cmp_offset_mv": (-3, 0.6), "swing_mv": (400, 2),
-                      "cds_fit_mv": (0, 0.1)})
+                      "cds_fit_mv": (0, 0.1), "cds_fall_mv": (0, 0.1)})
     return f"every parameter within tolerance, comparator {parameters['cmp_offset'] * 1000:.2f} mV"
 
 
 def swapped_groups():
-    parameters, fit = extraction(stand_in("swapped_groups", SWAPPED))
+    parameters, checks = extraction(stand_in("swapped_groups", SWAPPED))
     compare(parameters, {"tie_band": (0.03, 0.0005), "clip_trip_even": (1.42, 0.002),
                          "clip_trip_odd": (1.40, 0.002), "y_ceiling_even": (1.45, 0.001),
                          "y_ceiling_odd": (1.47, 0.001), "cmp_offset": (0.004, 0.0006)})
-    figures = model.bench_figures(parameters, fit, 0, 7.5, 1.0)
+    figures = model.bench_figures(parameters, checks, 0, 7.5, 1.0)
     compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5)})
     return "the odd group's trip and ceiling and the even group's tie band picked"
+
+
+def bright_ceiling():
+    # The stand-in falls above a linear level of 2.0 V, between the three and
+    # ten times channels, and with a 2.0 V ceiling only the ten times channel
+    # reaches it.
+    results = []
+    for name, settings, ceiling, falls in (("bright_ceiling_falling", {"cds_droop": 0.5}, 1.55, (0.05, 0.5)),
+                                           ("bright_ceiling_rising", {"cds_ceiling": 2.0}, 2.0, (0, 0.0001))):
+        folder = stand_in(name, settings)
+        blocks = model.block_folder(folder)
+        deck = model.readout_deck(folder / "header.spice", folder / "cells.spice", PHOTODIODE)
+        figures = model.run_decks(blocks, {"readout": deck})["readout"]
+        parameters, checks = model.readout_parameters(figures, VDD)
+        fall = checks["fall"]
+        if abs(parameters["cds_ceiling"] - ceiling) > 0.001:
+            raise Failed(f"{name}: ceiling {parameters['cds_ceiling']:.4f} V, expected {ceiling} V")
+        if not falls[0] <= fall <= falls[1]:
+            raise Failed(f"{name}: fall from the ceiling to ten times the light {fall * 1000:.1f} mV")
+        results.append(f"{parameters['cds_ceiling']:.3f} V with a {fall * 1000:.0f} mV fall")
+    return "ceiling " + ", then ".join(results)
+
+
+def soft_maximum():
+    # Two equal inputs lift y by s ln 2, which is TieBand itself, and eight by
+    # 3 TieBand. The odd group checks that gain and offset act on the soft
+    # maximum, and the flag, set between one input and two, that it watches it.
+    band, vref, gain, offset, trip = 0.03, 0.9, 0.5, 0.01, 1.215
+    cases = {"one": ([1.2] + [0.0] * 7, 1.2), "two": ([1.2, 1.2] + [0.0] * 6, 1.2 + band),
+             "far": ([1.2, 0.7] + [0.0] * 6, 1.2), "eight": ([1.0] * 8, 1.0 + 3 * band)}
+    folder = FOLDER / "soft_maximum"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    lines = []
+    for name, (levels, _) in cases.items():
+        for k, level in enumerate(levels):
+            lines.append(f"    model.out[{2 * k}] = {level}; model.out[{2 * k + 1}] = {level};")
+        lines.append(f'    model.settle_winners();\n    $display("{name} %0.7f %0.7f %0b", model.y_e, model.y_o, '
+                     f'model.clip);')
+    (folder / "soft_tb.sv").write_text(f"""`timescale 1ns / 1ps
+module soft_tb;
+  logic [7:0] win_e, win_o;
+  logic dec, clip;
+  spotloc_model #(.Vref({vref}), .TieBand({band}), .WtaGainOdd({gain}), .WtaOffsetOdd({offset}),
+    .YCeilingEven(2.0), .YCeilingOdd(2.0), .ClipTripEven({trip}), .ClipTripOdd({trip})) model (
+    .spot(7.5), .light(1.0), .en(1'b0), .rst(1'b0), .sel(1'b0), .smp(1'b0), .az(1'b0), .cmp_clk(1'b0), .*);
+  initial begin
+    #1;
+{chr(10).join(lines)}
+  end
+endmodule
+""")
+    image = folder / "soft_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "soft_tb", "-o", str(image),
+                               str(ROOT / "model/spotloc_model.sv"), str(folder / "soft_tb.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise Failed(f"soft maximum bench does not compile: {compiled.stderr.strip()[:300]}")
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (folder / "soft_tb.log").write_text(done.stdout + done.stderr)
+    found = {name: (float(even), float(odd), flag == "1")
+             for name, even, odd, flag in re.findall(r"(?m)^(\w+) (\S+) (\S+) ([01])$", done.stdout)}
+    if done.returncode != 0 or sorted(found) != sorted(cases):
+        raise Failed(f"soft maximum bench printed {sorted(found)}, see {folder}")
+    for name, (_, soft) in cases.items():
+        even, odd, flag = found[name]
+        expected = (soft, vref + gain * (soft - vref) + offset, soft > trip)
+        if not (math.isclose(even, expected[0], abs_tol=1e-5) and math.isclose(odd, expected[1], abs_tol=1e-5)
+                and flag == expected[2]):
+            raise Failed(f"{name}: y_e {even:.5f}, y_o {odd:.5f}, clip {flag:d}, expected {expected[0]:.5f}, "
+                         f"{expected[1]:.5f}, {expected[2]:d}")
+    lift, far = found["two"][0] - found["one"][0], found["far"][0] - found["one"][0]
+    return (f"two equal inputs lift y by {lift * 1000:.3f} mV (TieBand {band * 1000:.0f} mV), "
+            f"a runner-up 0.5 V down by {far * 1e6:.2f} uV")
 
 
 def runner_hot_before_ramp():
@@ -186,8 +262,9 @@ def flip_shift():
     return f"flip {design:.4f} at design values, {shifted:.4f} with +14 mV, shift {shift:+.4f} pixel"
 
 
-CASES = [known_answers, swapped_groups, runner_hot_before_ramp, trip_outside_ramp, missing_cell, missing_log,
-         missing_value, garbled_value, failed_measure, parameter_names, design_sweep, miss_counted, flip_shift]
+CASES = [known_answers, swapped_groups, bright_ceiling, soft_maximum, runner_hot_before_ramp, trip_outside_ramp,
+         missing_cell, missing_log, missing_value, garbled_value, failed_measure, parameter_names, design_sweep,
+         miss_counted, flip_shift]
 
 
 def main():

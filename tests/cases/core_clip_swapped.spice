@@ -23,3 +23,9 @@ btail tail vss v=v(in, vss) - 0.4
 .subckt clip vdd vss vbn en_b y_e y_o clip
 bflag clip vss v=v(vdd, vss) * ((v(y_e, vss) > 1.451) + (v(y_o, vss) > 1.351) > 0)
 .ends clip
+
+* Stand-in bias: the stand-in core draws nothing from vbn.
+.subckt bias vdd vss en en_b vbn vref
+rvbn vbn vss 1meg
+rvref vref vss 1meg
+.ends bias

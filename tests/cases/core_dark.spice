@@ -27,3 +27,9 @@ xcmp vss stand_in_comparator
 rq q vss 1meg
 rq_b q_b vss 1meg
 .ends stand_in_comparator
+
+* Stand-in bias: the stand-in core draws nothing from vbn.
+.subckt bias vdd vss en en_b vbn vref
+rvbn vbn vss 1meg
+rvref vref vss 1meg
+.ends bias

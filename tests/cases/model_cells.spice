@@ -1,11 +1,16 @@
 * Stand-in cells for the model's block runs, with known answers: column
 * 1.0 - 0.75 (vdd - pd), vref 0.88 V, CDS gain 1.1 with -6 mV left after
-* autozero and a 1.55 V ceiling, even winner-take-all y = 0.95 in + 0.05 (+6 mV
-* at vref), odd y = 1.02 in - 0.0216 (-4 mV at vref), and the ceilings, tie bands,
-* flag trips (as winner inputs) and comparator trip below.
+* autozero and a 1.55 V ceiling, even winner-take-all y = 0.95 m + 0.05 (+6 mV
+* at vref), odd y = 1.02 m - 0.0216 (-4 mV at vref), where m is the soft maximum
+* of the group's inputs, and the ceilings, tie bands, flag trips (as winner
+* inputs) and comparator trip below. Above a linear level of 2.0 V the CDS
+* output falls by cds_droop per volt, which the three and ten times channels
+* straddle.
 .param ceiling_even=1.47 ceiling_odd=1.45 tie_even=0.02 tie_odd=0.03
 .param trip_even=1.40 trip_odd=1.42 cmp_offset=-0.003
 .param gain_even=0.95 shift_even=0.05 gain_odd=1.02 shift_odd=-0.0216
+.param cds_ceiling=1.55 cds_droop=0
+.param slope={max(tie_even,tie_odd)/ln(2)}
 
 .subckt drivers vdd vss en_in rst_in sel_in smp_in az_in clk_in en en_b rst_b sel smp smp_b az az_b cmp_clk
 ben en vss v = v(en_in, vss)
@@ -37,19 +42,28 @@ bref vss ref i = v(col, ref) / 1k * v(az, vss) / v(vdd, vss)
 csig sig vss 1p
 rsig sig vss 1e12
 bsig vss sig i = v(col, sig) / 1k * v(smp, vss) / v(vdd, vss)
+blinear linear vss v = v(vref, vss) + 1.1 * v(ref, sig) - 0.006
+rlinear linear vss 1e12
 bout out vss v = v(vdd, en_b) / v(vdd, vss) * (v(az, vss) / v(vdd, vss) * v(vref, vss)
-+ + v(vdd, az) / v(vdd, vss) * min(v(vref, vss) + 1.1 * v(ref, sig) - 0.006, 1.55))
++ + v(vdd, az) / v(vdd, vss) * (min(v(linear), cds_ceiling) - cds_droop * max(v(linear) - 2.0, 0)))
 .ends cds
 
-* y follows the largest input of its group; a line is hot within its group's
-* tie band of that input; dec takes y_O - y_E > cmp_offset at each rising clock
+* y follows the soft maximum of its group, with the slope that the model takes
+* from the wider tie band; a line is hot within its group's tie band of the
+* largest input; dec takes y_O - y_E > cmp_offset at each rising clock
 .subckt core vdd vss vbn en_b cmp_clk ine0 ine1 ine2 ine3 ine4 ine5 ine6 ine7 ino0 ino1 ino2 ino3 ino4 ino5 ino6 ino7
 + y_e y_o win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7 win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec
 bon on vss v = v(vdd, en_b) / v(vdd, vss)
 btope top_e vss v = max(max(max(v(ine0), v(ine1)), max(v(ine2), v(ine3))), max(max(v(ine4), v(ine5)), max(v(ine6), v(ine7))))
 btopo top_o vss v = max(max(max(v(ino0), v(ino1)), max(v(ino2), v(ino3))), max(max(v(ino4), v(ino5)), max(v(ino6), v(ino7))))
-bye y_e vss v = v(on) * min(gain_even * v(top_e) + shift_even, ceiling_even)
-byo y_o vss v = v(on) * min(gain_odd * v(top_o) + shift_odd, ceiling_odd)
+bsofte soft_e vss v = v(top_e) + slope * ln(exp((v(ine0) - v(top_e)) / slope) + exp((v(ine1) - v(top_e)) / slope)
++ + exp((v(ine2) - v(top_e)) / slope) + exp((v(ine3) - v(top_e)) / slope) + exp((v(ine4) - v(top_e)) / slope)
++ + exp((v(ine5) - v(top_e)) / slope) + exp((v(ine6) - v(top_e)) / slope) + exp((v(ine7) - v(top_e)) / slope))
+bsofto soft_o vss v = v(top_o) + slope * ln(exp((v(ino0) - v(top_o)) / slope) + exp((v(ino1) - v(top_o)) / slope)
++ + exp((v(ino2) - v(top_o)) / slope) + exp((v(ino3) - v(top_o)) / slope) + exp((v(ino4) - v(top_o)) / slope)
++ + exp((v(ino5) - v(top_o)) / slope) + exp((v(ino6) - v(top_o)) / slope) + exp((v(ino7) - v(top_o)) / slope))
+bye y_e vss v = v(on) * min(gain_even * v(soft_e) + shift_even, ceiling_even)
+byo y_o vss v = v(on) * min(gain_odd * v(soft_o) + shift_odd, ceiling_odd)
 bwe0 win_e0 vss v = v(vdd, vss) * v(on) * (v(ine0) > v(top_e) - tie_even)
 bwe1 win_e1 vss v = v(vdd, vss) * v(on) * (v(ine1) > v(top_e) - tie_even)
 bwe2 win_e2 vss v = v(vdd, vss) * v(on) * (v(ine2) > v(top_e) - tie_even)

@@ -16,13 +16,20 @@ The CDS stage takes its reset sample col_ref when az opens, and its signal sampl
 
     out_i = min(vref + CdsGain · (col_ref - col_held) + CdsOffset, CdsCeiling)
 
-Even pixels feed one winner-take-all and odd pixels the other. Each follows the largest of its inputs:
+Even pixels feed one winner-take-all and odd pixels the other. The cells of a group share its tail as in weak inversion, with the slope
 
-    y = min(vref + WtaGain · (max - vref) + WtaOffset, YCeiling)
+    s = TieBand / ln 2
 
-A line is hot when its cell carries more than a third of the group's cell current, which is the detector's threshold of 1.33 of the 4 units that reach the cells. We share the current as a weak-inversion pair would, with a slope of TieBand / ln 2, so a runner-up within TieBand of the winner keeps its line hot, and eight equal inputs (dark, autozero) leave every line low.
+M_F carries the sum of the mirrored cell currents, so y follows the soft maximum m of the group's inputs rather than the largest one:
 
-On each rising edge of cmp_clk the comparator sets dec to 1 when y_O - y_E exceeds CmpOffset, and to 0 otherwise. The SR latch holds dec between clocks. clip is high while either group's largest input is above that group's ClipTrip. With en low, every output is low and dec is cleared.
+    m = s · ln Σ_k exp(out_k / s)
+    y = min(vref + WtaGain · (m - vref) + WtaOffset, YCeiling)
+
+A lone winner gives m = max. Two equal inputs lift m by s · ln 2, which is TieBand, and eight equal inputs (dark, autozero) lift it by 3 · TieBand. At the nominal light the lift is a few millivolts at most (6 mV for the odd group at 2.2, tt), and near 7.5 both groups see the same lift, so the flip does not move. At a quarter of the light the winner is only about 2s above the inputs at vref. Each group is then lifted by most of s, and the two lifts differ by half or more of what the largest inputs do, which cuts y_O - y_E to about a third.
+
+A line is hot when its cell carries more than a third of the group's cell current, which is the detector's threshold of 1.33 of the 4 units that reach the cells. A cell's share is exp(out_k / s) over the group's sum, so a runner-up within TieBand of the winner keeps its line hot, and eight equal inputs leave every line low.
+
+On each rising edge of cmp_clk the comparator sets dec to 1 when y_O - y_E exceeds CmpOffset, and to 0 otherwise. The SR latch holds dec between clocks. The flag cell watches y, so clip is high while either group's m is above that group's ClipTrip. With en low, every output is low and dec is cleared.
 
 ## Parameters
 
@@ -38,11 +45,11 @@ The defaults are the architecture's design values at tt. The model bench replace
 | Vref | 0.90 | V | readout run, the bias block's vref |
 | CdsGain | 1.0 | | readout run, output rise over column fall, peak less dark |
 | CdsOffset | 0 | V | readout run, dark output less vref and its own small signal |
-| CdsCeiling | 1.60 | V | readout run, output at ten times the light |
-| WtaGainEven, WtaGainOdd | 1.0 | | core run, y over the winner stepped 40 mV either side of the flip's level |
-| WtaOffsetEven, WtaOffsetOdd | 0 | V | core run, y at the flip's level, referred to a winner at vref |
+| CdsCeiling | 1.60 | V | readout run, the higher output of the channels at three and ten times the light |
+| WtaGainEven, WtaGainOdd | 1.0 | | core run, y over m with the winner stepped 40 mV either side of the flip's level |
+| WtaOffsetEven, WtaOffsetOdd | 0 | V | core run, y at the flip's level, referred to m at vref |
 | YCeilingEven, YCeilingOdd | 1.49 | V | clip run, y with the winner at the supply |
-| TieBand | 0.025 | V | core run, runner-up ramped up to its winner until its line rises, the wider group |
+| TieBand | 0.025 | V | core run, runner-up ramped up to its winner until its line rises, the wider group; sets s |
 | CmpOffset | 0 | V | comparator run, trip of y_O - y_E |
 | ClipTripEven, ClipTripOdd | 1.44 | V | clip run, winner input at which clip rises |
 | StepNs | 100 | ns | update step while en is high |
@@ -53,12 +60,12 @@ The defaults are the architecture's design values at tt. The model bench replace
 
 | run | cells | stimulus | read |
 |---|---|---|---|
-| readout | pixel, cds, bias, drivers, core as the load | the fix sequence, five channels at 0, 0.32, 0.88, 1 and 10 times the light | pd and column when az opens and when smp falls, every output at the end of hold, vref |
+| readout | pixel, cds, bias, drivers, core as the load | the fix sequence, six channels at 0, 0.32, 0.88, 1, 3 and 10 times the light | pd and column when az opens and when smp falls, every output at the end of hold, vref |
 | clip | core, clip, bias, drivers | each group's winner ramped from vref + 0.2 V to the supply at 0.1 V/us, as in the clip bench | the winner at the flag's rise, y at the top |
-| core | core, clip as the load, bias, drivers | every input at the CDS level of a spot at 7.5, the winners stepped, then a runner-up of each group ramped up at 20 mV/us | y against the winner, the difference at which a runner-up's line rises |
+| core | core, clip as the load, bias, drivers | every input at the CDS level of a spot at 7.5, the winners stepped, then a runner-up of each group ramped up at 20 mV/us | every input and y at each step, the difference at which a runner-up's line rises |
 | comparator | core, clip as the load, bias, drivers | inputs as in the core run, y_O - y_E ramped from -25 to +25 mV at 10 mV/us, clock at 10 MHz | y_O - y_E before the edge that set dec and before the one before it |
 
-The core and comparator runs need the flip's level, so they run after the readout, with their inputs set from its parameters. A run that fails, or a value that is missing or not a number, stops the bench. So does a measure that fails, because ngspice then reports an error in the log.
+The core and comparator runs need the flip's level, so they run after the readout, with their inputs set from its parameters. In the core run the runner-ups and the inputs near vref already lift y, by about 0.6 mV at tt. WtaGain and WtaOffset are therefore referred to m of the measured inputs, with s from the same run's tie band, and the model's y at the flip's level equals the run's. Referred to the winner alone, the offset would carry the lift and the model would add it a second time. A run that fails, or a value that is missing or not a number, stops the bench. So does a measure that fails, because ngspice then reports an error in the log.
 
 ## Bench
 
@@ -78,17 +85,21 @@ It then compiles `spotloc_sweep.sv` with them and runs three sets of fixes at th
 | clip_light | light, in units of the nominal spot, at which bright rises for a spot on pixel 7 or 8, the lower of the two |
 | swing_mv, dark_mv_per_us, follower_gain, col_reset_v, vref_v, cds_gain, cds_offset_mv, cds_ceiling_v | readout parameters, the swing over a 10 us exposure at the nominal light |
 | cds_fit_mv | largest miss of the straight CDS line at 0.32 and 0.88 of the light |
+| cds_fall_mv | CdsCeiling less the output at ten times the light |
 | wta_gain_even, wta_gain_odd, wta_offset_even_mv, wta_offset_odd_mv, tie_band_mv | core run |
 | y_ceiling_v, clip_trip_v | clip run, the lower group |
 | cmp_offset_mv | comparator run |
 
+For records outside the bench, `vvp model_sim/sweep.vvp +margin +spot=X +light=L` runs one fix with the same parameters and prints y_E, y_O and y_O - y_E (margin_mv) as the comparator sees them.
+
 Other benches import `bench.py`: `extract(folder)` runs the block decks at the corner that signoff sets and returns the parameters, and `model_flip(parameters, folder)` returns flip_px. Both raise `ModelError`.
 
-`tests/model_params.py` runs the same decks on stand-in cells with known gains, offsets and trips (`tests/cases/model_*.spice`), damages their logs, and checks the model's flip against a forced comparator offset.
+`tests/model_params.py` runs the same decks on stand-in cells with known gains, offsets and trips (`tests/cases/model_*.spice`), damages their logs, and checks the model's flip against a forced comparator offset. The stand-in winner-take-all follows m, so its known offsets hold only if the extraction removes the lift. The stand-in CDS output can fall above a level between the two bright channels, and the soft maximum is checked on its own in Icarus with chosen inputs.
 
 ## Limits
 
-- y is the largest input alone. In the transistors a runner-up also lifts y in weak inversion, by about 2 mV for a runner-up 116 mV down (the even group at 7.3, tt). Near 7.5 the two groups see the same runner-ups, so the flip does not move.
+- The soft maximum is the weak-inversion law, with one slope for both groups taken from the tie band at the flip's level. We checked it against whole-slice fixes down to a quarter of the light. At 7.3 and 0.25 times the light (tt) the model gives y_O - y_E = +4.0 mV against +4.2 mV on transistors, and at 2.2 and 0.3 times (ss_cold) -7.5 mV against -7.3 mV, with y itself within 2.5 mV. Below that the model is not checked.
 - The CDS transfer is a straight line through the dark and peak channels. It misses the 0.32 and 0.88 channels by 1.0 to 1.6 mV, and the knee into the ceiling is not modelled.
+- At ff_hot the CDS output falls as the light rises above about three times. It reads 1.767 V at three times and 62 mV less at ten times (cds_fall_mv), while at tt and ss_cold the ten times channel reads highest. The model holds every output above CdsCeiling at that ceiling, so the bright pixels of a group tie, where on transistors the less bright pixels at the edge of the spot lead. The ceiling lies above the flag's trip at all three corners, so in the model, as on transistors, such a fix ends in error with bright set.
 - The comparator has an offset and nothing else: no noise, no kickback and no metastable decisions.
 - Nothing draws mismatch, and the bias is taken as settled from the moment en rises.
