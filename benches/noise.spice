@@ -4,9 +4,8 @@ Temporal noise of one readout path, from .noise in each phase that ends in a sam
 
 * SUPPLY, BIAS AND PHASE LEVELS
 vdd vdd 0 {vdd}
-vref vref 0 dc {vdd/2} ac 1
-ibias vdd vbn 1u
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+venable en 0 {vdd}
+xbias vdd 0 en en_b vbn vref bias
 vpd pd 0 dc {vdd} ac 1
 vrst rst_b 0 {vdd}
 vsel sel 0 {vdd}
@@ -53,6 +52,34 @@ set supply = "$&supply"
 let pd_lit = supply - 0.3
 set pd_lit = "$&pd_lit"
 
+* COMPARATOR INPUT PAIR
+* At the start of evaluation both drains fall together until the latch takes over.
+* The pair's noise over that integration is about 4 kT gamma (Id/gm) / (C_d Vtn),
+* with gamma 1 for a pair near weak inversion, C_d the drain capacitance, Vtn 0.5 V.
+op
+let pair_id = abs(@m.xpair_p.msky130_fd_pr__nfet_01v8[id])
+let pair_gm = @m.xpair_p.msky130_fd_pr__nfet_01v8[gm]
+set pair_id = "$&pair_id"
+set pair_gm = "$&pair_gm"
+* The DC path's inductor stalls a transient, so it is a short while the clock rises.
+alter lhold = 1n
+tran 2p 20n
+alter lhold = 1e9
+let id = $pair_id
+let gm = $pair_gm
+let start = $supply - 0.05
+let stop = $supply - 0.15
+meas tran t_start when v(xcmp.drain_p)=$&start fall=1
+meas tran t_stop when v(xcmp.drain_p)=$&stop fall=1
+let c_drain = id * (t_stop - t_start) / 0.1
+let kt = 1.380649e-23 * v(kelvin)[0]
+let comparator_uv = 1e6 * sqrt(4 * kt * (id / gm) / (c_drain * 0.5))
+let gm_over_id = gm / id
+let c_drain_ff = c_drain * 1e15
+set comparator = "$&comparator_uv"
+set gm_over_id = "$&gm_over_id"
+set c_drain_ff = "$&c_drain_ff"
+
 * AUTOZERO, FROZEN WHEN AZ OPENS
 * The charge left on x goes to Cf in the amplify phase. With Cs = Cf the output
 * takes v(x) - v(samp) and v(x) - v(f); the two are added as if uncorrelated.
@@ -83,32 +110,10 @@ set sample = "$&onoise_total"
 alter vsmp dc = 0
 alter vsmpb dc = $supply
 op
-noise v(out) vref dec 20 1 10g
+noise v(out) vpd dec 20 1 10g
 set hold = "$&onoise_total"
-noise v(y_e) vref dec 20 1 10g
+noise v(y_e) vpd dec 20 1 10g
 set wta = "$&onoise_total"
-
-* COMPARATOR INPUT PAIR
-* At the start of evaluation both drains fall together until the latch takes over.
-* The pair's noise over that integration is about 4 kT gamma (Id/gm) / (C_d Vtn),
-* with gamma 1 for a pair near weak inversion, C_d the drain capacitance, Vtn 0.5 V.
-op
-let pair_id = abs(@m.xpair_p.msky130_fd_pr__nfet_01v8[id])
-let pair_gm = @m.xpair_p.msky130_fd_pr__nfet_01v8[gm]
-set pair_id = "$&pair_id"
-set pair_gm = "$&pair_gm"
-tran 2p 20n
-let id = $pair_id
-let gm = $pair_gm
-let start = $supply - 0.05
-let stop = $supply - 0.15
-meas tran t_start when v(xcmp.drain_p)=$&start fall=1
-meas tran t_stop when v(xcmp.drain_p)=$&stop fall=1
-let c_drain = id * (t_stop - t_start) / 0.1
-let kt = 1.380649e-23 * v(kelvin)[0]
-let comparator_uv = 1e6 * sqrt(4 * kt * (id / gm) / (c_drain * 0.5))
-let gm_over_id = gm / id
-let c_drain_ff = c_drain * 1e15
 
 * AT THE DECISION
 let signal_v = $signal
@@ -118,6 +123,9 @@ let az_uv = sqrt(az_cs_uv^2 + az_cf_uv^2)
 let sample_uv = 1e6 * $sample
 let hold_uv = 1e6 * $hold
 let wta_uv = 1e6 * $wta
+let comparator_uv = $comparator
+let gm_over_id = $gm_over_id
+let c_drain_ff = $c_drain_ff
 * Every term above is at one group's winner input; the decision sees both groups.
 let path_uv = sqrt(az_uv^2 + sample_uv^2 + wta_uv^2)
 let decision_uv = sqrt(2 * path_uv^2 + comparator_uv^2)

@@ -27,13 +27,13 @@ which is 0.40 V at tt for the peak pixel in 10 us. The source follower and the s
 
    V_{out,i} = V_{ref} + \frac{C_s}{C_f} \left( V_{col,i}^{reset} - V_{col,i} \right)
 
-with :math:`C_s = C_f` (two 6.7 x 6.7 um MIM capacitors) and vref from a res_high_po divider at about vdd/2. Each winner-take-all (after Opris, current-conserving) follows the largest of its eight inputs,
+with :math:`C_s = C_f` (two 6.7 x 6.7 um MIM capacitors, a measured gain of 0.96) and vref from a res_high_po divider at about vdd/2. Each winner-take-all (after Opris, current-conserving) follows the largest of its eight inputs. Its output device carries the sum of the cells' currents, which share the tail as in weak inversion, so the output is a soft maximum,
 
 .. math::
 
-   y_E = \max_k V_{out,2k}, \qquad y_O = \max_k V_{out,2k+1}
+   y_E = s \ln \sum_k e^{V_{out,2k}/s}, \qquad y_O = s \ln \sum_k e^{V_{out,2k+1}/s}, \qquad s = \frac{V_{tie}}{\ln 2}
 
-and raises the line of the winning input. A line is hot when its cell carries more than a third of the current that reaches the cells, so a clear winner raises one line, two inputs within the tie band (23 to 34 mV) raise both, and eight equal inputs raise none. The comparator sets dec = 1 when :math:`y_O > y_E`.
+which is the largest input once it leads the others by a few tie bands :math:`V_{tie}`, and lifts y by up to :math:`V_{tie}` for two equal inputs. Each cell raises the line of its input. A line is hot when its cell carries more than a third of the current that reaches the cells, so a clear winner raises one line, two inputs within the tie band (23 to 34 mV) raise both, and eight equal inputs raise none. The comparator sets dec = 1 when :math:`y_O > y_E`.
 
 Result
 ~~~~~~
@@ -48,13 +48,13 @@ where :math:`n_E` and :math:`n_O` are the indices (0 to 7) of the hot lines. :ma
 
 A spot on a pixel centre p lights the two pixels beside it equally, so one group shows two neighbouring lines around the other group's line p. The lower line is taken and Δ is set to 1, which gives :math:`2p - 1`, the ideal bin or one below it. Only the patterns that one spot can give are accepted: single lines of neighbouring pixels (:math:`n_E = n_O` or :math:`n_O + 1`), or one such pair around the other group's line. Anything else sets error, and n_i then reads 31: a group with no hot line (dark), pairs in both groups, a pair away from the other group's line, lines of pixels that are not neighbours, or three lines and more.
 
-Near a Δ edge such as 7.5 the difference :math:`y_O - y_E` moves by 0.88 of the peak CDS swing per pixel, about 0.27 V per pixel at tt. A decision offset :math:`V_{os}` therefore moves the Δ edge by
+Near a Δ edge such as 7.5 the difference :math:`y_O - y_E` moves by 0.88 of the peak CDS swing :math:`V_{pk}` per pixel, about 0.27 V per pixel at tt (:math:`V_{pk}` = 0.31 V). A decision offset :math:`V_{os}` therefore moves the Δ edge by
 
 .. math::
 
-   \delta x = -\frac{V_{os}}{0.88 \cdot A_{sf} \cdot \Delta V_{pd,pk}}
+   \delta x = -\frac{V_{os}}{0.88 \, V_{pk}}
 
-so 14 mV moves it by 0.05 pixel at tt. The core's offset has a sigma of 2.2 to 3.4 mV over mismatch (extracted core), and the specification's 15 mV decision is met in every one of 60 samples.
+so 14 mV moves it by 0.05 pixel at tt. The core's offset has a sigma of 1.9 to 2.1 mV over mismatch (extracted core), and the specification's 15 mV decision is met in every one of 60 samples.
 
 Pins
 ----
@@ -204,17 +204,238 @@ A fix is started by start and runs through the states below on the 10 MHz clock.
 
 valid rises 13.7 us after en (8.7 us with fast = 1), 14.05 us after start with the synchroniser, within the specification's 20 us. With fast = 1 and a start every 10 us the slice makes 100k fixes/s. From the end of a fix the slice is asleep again one clock later, so sleep current flows whenever no fix runs.
 
-The bias must be settled before the reset sample, 2.7 us after en. It settles to 2 % in 0.74 us at tt and 0.90 us at ss_cold from the zero-current state, and the start-up leg brings the reference current up without help (``doc/wake.png``).
+The bias must be settled before the reset sample, 2.7 us after en. It settles to 2 % in 0.74 us at tt and 0.90 us at ss_cold from the zero-current state, and the start-up leg brings the reference current up without help.
+
+.. image:: wake.png
 
 Results
 -------
 
-⟪RESULTS⟫
+Every figure below comes from the whole sign-off run in CI of this revision (``make test``, which runs ``signoff run`` on ``signoff/core.toml`` and ``signoff/spotloc.toml``), except the noise, which comes from ``make noise``. The last column says what was simulated: the extracted core with the other blocks from their schematics, the schematics alone, the real-number model with its parameters from block runs of the same corner, or the controller's RTL and routed netlist. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 21
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - From
+   * - n_I against the ideal bin, 8 positions 0.2 or 0.3 pixel from an edge
+     - 0 bins
+     - 0
+     - 0
+     - 0
+     - extracted core in the slice
+   * - n_I at 7.3, 5 mismatch samples of the whole slice
+     - 0 bins
+     - 0
+     - 0
+     - 0
+     - extracted core in the slice
+   * - spot on a pixel centre (3.0, 8.0), n_I within one bin and no error
+     - 1 bin
+     - 1
+     - 1
+     - 1
+     - extracted core in the slice
+   * - power-down release to valid n_I
+     - 20 us
+     - 13.7 us
+     - 13.7 us
+     - 13.7 us
+     - extracted core in the slice
+   * - the same with the 5 us exposure at doubled light (stretch)
+     - 10 us
+     - 8.7 us
+     - 8.7 us
+     - 8.7 us
+     - extracted core in the slice
+   * - active power, release to valid
+     - 0.9 mW
+     - 0.228 mW
+     -
+     -
+     - extracted core in the slice
+   * - 15 mV decided in both signs, 20 samples
+     - 2 of 2
+     - 2 of 2
+     - 2 of 2
+     - 2 of 2
+     - extracted core
+   * - sigma of the core's trip point, 20 samples (stretch)
+     - 3 mV
+     - 1.87 mV
+     - 1.88 mV
+     - 2.07 mV
+     - extracted core, bias schematic
+   * - hot lines with every input at vref, 20 samples
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core, bias schematic
+   * - fixed pattern after CDS, worst of 5 samples
+     - 5 mV rms
+     - 0.70 mV
+     - 0.55 mV
+     - 0.84 mV
+     - extracted core in the slice
+   * - bias settling to 2 % from release
+     - 2 us
+     - 0.74 us
+     - 0.90 us
+     - 0.59 us
+     - schematic
+   * - I_REF 2 us after release, from zero current
+     - 2 uA
+     - 6.63 uA
+     - 5.05 uA
+     - 9.05 uA
+     - schematic
+   * - CDS loop phase margin, worst phase
+     - 60 deg
+     - 85.4 deg
+     - 86.6 deg
+     - 85.6 deg
+     - schematic, core as load
+   * - winner-take-all output loop phase margin
+     - 45 deg
+     - 60.5 deg
+     - 67.6 deg
+     - 59.8 deg
+     - extracted core
+   * - dark sleep current
+     - 5 uA
+     -
+     -
+     - 0.057 uA
+     - extracted core in the slice
+   * - winner's headroom when the flag rises, least of 20 samples
+     - 10 mV
+     - 36.6 mV
+     - 34.2 mV
+     - 31.6 mV
+     - extracted core, clip and bias schematic
+   * - fixes over one bin off with error low, 3 and 10 times the light
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core in the slice
+   * - model, positions off the ideal bin, 1.0 to 14.0 in 0.1 steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - model's Δ flip against the transistors' (7.4875 to 7.5000)
+     - 0.05 pixel
+     - 0.0027 pixel
+     -
+     -
+     - model and extracted core in the slice
+   * - light at which the flag rises, spot on a pixel centre
+     -
+     - 1.64
+     - 1.42
+     - 1.67
+     - model
+   * - temporal noise at the decision (estimate)
+     - 15 mV
+     - 1.22 mV rms
+     - 1.03 mV rms
+     - 1.41 mV rms
+     - schematic, ``make noise``
+   * - controller bench around the model, 573 fixes
+     - 0 checks
+     - 0
+     -
+     -
+     - model and controller RTL
+   * - controller outputs unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - controller RTL
+   * - routing, DRC and antenna violations
+     - 0
+     - 0
+     -
+     -
+     - controller, stock flow
+   * - setup and hold slack, 5 % derate
+     - 0 ns
+     - 43.5 / 0.164 ns
+     -
+     -
+     - controller, slow and fast Liberty
+
+The model's parameters, from the block runs of the same sign-off run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pd swing of the peak pixel in 10 us, nominal light
+     - 400 mV
+     - 343 mV
+     - 484 mV
+   * - dark fall of pd
+     - 0.025 mV/us
+     - 0.017 mV/us
+     - 0.91 mV/us
+   * - follower gain, pd to column
+     - 0.875
+     - 0.871
+     - 0.878
+   * - CDS gain and residual offset
+     - 0.959, +2.3 mV
+     - 0.957, +6.2 mV
+     - 0.957, -4.5 mV
+   * - vref
+     - 0.890 V
+     - 0.799 V
+     - 0.979 V
+   * - CDS output ceiling
+     - 1.727 V
+     - 1.527 V
+     - 1.767 V
+   * - winner-take-all gain and offset (both groups)
+     - 0.988, -0.2 mV
+     - 0.982, -0.9 mV
+     - 0.988, +1.4 mV
+   * - tie band
+     - 27.7 mV
+     - 23.0 mV
+     - 33.6 mV
+   * - y ceiling
+     - 1.466 V
+     - 1.240 V
+     - 1.656 V
+   * - core trip, y_O - y_E
+     - +0.98 mV
+     - +0.06 mV
+     - +0.88 mV
+   * - flag trip, winner input
+     - 1.434 V
+     - 1.204 V
+     - 1.646 V
+
+The CDS residual offset is the same on every pixel, so it moves no result. Every other offset that the block runs show is below 3 mV, and each is carried by sign.
+
 
 Temporal noise at the decision
 ------------------------------
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise at the decision is an estimate. ``benches/noise.spice`` runs ``.noise`` on one pixel, its CDS stage and the core in each phase that ends in a sample, integrated from 1 Hz to 10 GHz, and adds the terms as uncorrelated. ``make noise`` runs it on the schematic core at the three corners.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise at the decision is an estimate. ``benches/noise.spice`` runs ``.noise`` on one pixel, its CDS stage, the core and the bias cell in each phase that ends in a sample, integrated from 1 Hz to 10 GHz, and adds the terms as uncorrelated. The bias cell's noise is common to both groups and partly cancels at the comparator, so counting it in each path overstates it. ``make noise`` runs the deck on the schematic core at the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -224,48 +445,90 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - ss_cold
      - tt
      - ff_hot
-   * - autozero, frozen when az opens (kT/C of Cs and Cf with the OTA as follower)
-     - 0.31 mV
+   * - autozero, frozen when az opens (Cs and Cf with the OTA as follower)
+     - 0.32 mV
      - 0.41 mV
-     - 0.50 mV
+     - 0.49 mV
    * - signal sample, frozen when smp falls (pixel follower, column sink, switch)
-     - 0.45 mV
+     - 0.44 mV
      - 0.50 mV
      - 0.57 mV
    * - OTA and winner-take-all, live at the decision
-     - 0.33 mV
-     - 0.41 mV
-     - 0.48 mV
+     - 0.35 mV
+     - 0.42 mV
+     - 0.49 mV
    * - one path
-     - 0.64 mV
+     - 0.65 mV
      - 0.77 mV
      - 0.90 mV
-   * - comparator input pair, over its integration (estimate from Id/gm and the drain capacitance)
+   * - comparator input pair over its integration, from Id/gm and the drain capacitance
      - 0.46 mV
      - 0.54 mV
      - 0.61 mV
    * - at the decision, both paths and the comparator
-     - 1.01 mV rms
-     - 1.21 mV rms
+     - 1.03 mV rms
+     - 1.22 mV rms
      - 1.41 mV rms
 
-The pixel's own reset noise (kT/C on 86 fF, 0.22 mV at pd) is taken in both CDS samples, so it cancels. The shot noise of the peak photocurrent over 10 us is about 460 electrons, 0.9 mV at pd and 0.8 mV at the CDS output, and it too is uncorrelated between the two groups. Against the 15 mV that the core must resolve, the sum of both is under 1.8 mV rms at every corner, more than 8 sigma. The decision's spread over mismatch (2.2 to 3.4 mV sigma, a fixed offset for each part) is larger than its noise.
+The comparator term is :math:`\sqrt{4kT\gamma (I_D/g_m) / (C_d V_{tn})}` with γ = 1, :math:`V_{tn}` = 0.5 V, :math:`g_m/I_D` of 10 to 15 from a replica of the input pair with its drains at vdd, and :math:`C_d` of 8.9 to 10.6 fF from the first 100 mV of the drains' fall after the clock edge. The pixel's own reset noise (kT/C on 86 fF, 0.22 mV at pd) is taken in both CDS samples, so it cancels. The shot noise of the peak photocurrent over 10 us is about 460 electrons, 0.86 mV at pd at tt and 0.72 mV at the CDS output (0.87 mV at ff_hot), uncorrelated between the two groups. With both, the noise at the decision is under 1.9 mV rms at every corner, against the 15 mV that the core must resolve, so about 8 sigma. The decision's spread over mismatch (1.9 to 2.1 mV sigma, a fixed offset for each part) is of the same order.
 
 Sleep current
 -------------
 
 With en low every block is off. The sleep bench holds the slice in power-down in the dark and reads each block's supply current from a transient, with one of each block on its own supply, at ff_hot (1.98 V, 85 C), where leakage is highest.
 
-⟪SLEEP⟫
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Block
+     - Current at ff_hot
+   * - core (both winner-take-alls and the comparator)
+     - 32.5 nA
+   * - clipped-winner flag
+     - 17.1 nA
+   * - 16 CDS stages
+     - 2.8 nA
+   * - bias
+     - 2.3 nA
+   * - 16 pixels
+     - 1.2 nA
+   * - drivers
+     - 0.7 nA
+   * - slice
+     - 56.7 nA
+
+The block figures are read with one of each block on its own supply. The specification allows 5 uA, and its stretch row 1 uA.
 
 Strong light
 ------------
 
 The light is not controlled by the slice, and a later step adds automatic exposure control. Up to the light at which the clipped-winner flag rises, Δ is decided by the light. Above it, the fix ends in error with bright set, and n_i reads 31.
 
-⟪BRIGHT⟫
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
 
-Above about three times the nominal light both winner-take-alls clip (y near 1.47 V at tt), so Δ would follow the comparator's offset. The flag rises well before, so no such fix is reported as valid. The bright_silent row runs fixes at three and ten times the light at tt and ss_cold, and none is more than one bin off with error low.
+   * - At the flag, spot on a pixel centre
+     - tt
+     - ss_cold
+     - ff_hot
+   * - light, times the nominal
+     - 1.64
+     - 1.42
+     - 1.67
+   * - winner's CDS output above vref
+     - 0.54 V
+     - 0.40 V
+     - 0.67 V
+   * - least headroom of the winner's input device, 20 samples
+     - 36.6 mV
+     - 34.2 mV
+     - 31.6 mV
+
+The light figures come from the model with each corner's block runs, and the headroom from the clip bench on the extracted core with the bias and clip cells. The flag trips below the winner-take-all's own ceiling, and the ceiling is below the level at which two pixels of a group reach the CDS ceiling together.
+
+Above about twice the nominal light the winner-take-all outputs reach their ceiling (1.47 V at tt), and near three times two pixels of a group tie at the CDS ceiling, so Δ would follow the comparator's offset. The flag rises before that, and the encoder also rejects the line patterns of such ties (pairs in both groups, a pair away from the other group's line), so no such fix is reported as valid. The bright_silent row runs fixes at three and ten times the light at every corner, and none is more than one bin off with error low. Above three times the light the CDS output falls slowly as the light rises (62 mV from three to ten times at ff_hot), which the model does not follow.
 
 Model
 -----

@@ -56,7 +56,7 @@ Findings of the first review
      - The flip sensitivity used the photodiode swing, so a flip search stopping at 0.05 pixel spends the whole limit on its own step.
      - medium
      - The model carries every offset from its block runs by sign (CDS residual, each group's follower, the core's trip), and the flip search ends at 0.0125 pixel.
-     - flip bench at tt (model_flip row): seven whole-slice fixes bracket the transistor flip to 0.0125 pixel, and the model's flip from the same corner's block runs lies ⟪FLIP⟫ pixel from the bracket's centre, against 0.05. The model's own test flip_shift (``tests/model_params.py``) forces a +14 mV comparator offset at the design values and moves the model's flip by -0.0500 pixel, as the 0.27 V per pixel slope gives.
+     - flip bench at tt (model_flip row): seven whole-slice fixes bracket the transistor flip to 0.0125 pixel, and the model's flip from the same corner's block runs lies 0.0027 pixel from the bracket's centre (7.4965 against 7.4875 to 7.5000), against 0.05. The model's own test flip_shift (``tests/model_params.py``) forces a +14 mV comparator offset at the design values and moves the model's flip by -0.0500 pixel, as the 0.27 V per pixel slope gives.
    * - DR9
      - The CI time left out the fault phase, which reruns a row at every corner.
      - medium
@@ -122,7 +122,7 @@ Review of the first cut
      - The decision margin had no figure, and the core sat near 3.4 mV sigma.
      - medium
      - An offset bench of its own finds each sample's trip. M_A and M_F went from 32 to 64 um2 and the comparator pair from 10 to 40 um2, common centroid in the layout.
-     - core_offset (stretch), 20 samples at every corner, extracted core: 2.77 mV at tt, 2.21 mV at ss_cold and 3.39 mV at ff_hot, so ff_hot misses 3 mV. It is listed in signoff/pending with its three attempts. The worst offset is 7.0 mV, 8 mV inside the decide row's 15 mV, and decide holds in all 60 samples.
+     - core_offset (stretch), 20 samples at every corner, extracted core with the slice's bias cell (MR3): 1.87 mV at tt, 1.88 mV at ss_cold and 2.07 mV at ff_hot, so the stretch row is met. With the ideal 1 uA unit of the earlier bench it read 2.77, 2.21 and 3.39 mV, and three attempts at ff_hot are recorded in the failure notes. The worst offset is now 4.5 mV, 10.5 mV inside the decide row's 15 mV, and decide holds in all 60 samples.
    * - FC4
      - Above about three times the nominal light Delta followed the comparator's offset, and at six times every fix run stopped with "timestep too small".
      - high
@@ -202,9 +202,9 @@ A fresh reader worked the real-number model and the logic bench against the tran
      - The clip, dark and offset benches set vbn from an ideal 1 uA source at every corner, while the bias cell's unit is 0.15 I_REF (0.76 uA at ss_cold, more at ff_hot). The clip trip at ff_hot sat about 40 mV high, so the README's light at which the flag rises (1.9 times at ff_hot) was wrong.
      - medium
      - These benches run the slice's own bias cell. The decide bench stays on a 1 uA source (the bias cell's unit at tt), because the core's own configuration of kind analog holds only the drawn core, and a cell without layout fails its spec there.
-     - clip bench at ff_hot with the bias cell, nominal: trip 1.646 V, 44 mV left on the winner's input device; the model's clip block run gives 1.6457 V. clip_headroom over 20 samples at every corner: ⟪CLIPHEAD⟫. The light at which the flag rises is now the model's figure at each corner.
+     - clip bench at ff_hot with the bias cell, nominal: trip 1.646 V, 44 mV left on the winner's input device; the model's clip block run gives 1.6457 V. clip_headroom over 20 samples at every corner: at least 36.6 mV at tt, 34.2 mV at ss_cold and 31.6 mV at ff_hot. The light at which the flag rises is now the model's figure at each corner.
    * - MR4
      - Above about three times the light the CDS output falls as light rises (ff_hot, 7.7: 1.769 V at three times, 1.707 V at 9.6 times). The model read its ceiling at ten times, 63 mV low, and bright_silent skipped ff_hot, where the ceiling is only 60 mV above the flag's trip.
      - low
      - The readout block run has a channel at three times the light, the ceiling is the highest bright output, and the fall is listed among the model's limits. bright_silent runs at every corner.
-     - model bench at ff_hot: ceiling 1.7672 V from the three-times channel, against 1.769 V on transistors, and a fall of 61.7 mV to ten times. The model test bright_ceiling checks the choice. bright_silent at ff_hot, 4.2 and 7.8, three and ten times the light: ⟪BRIGHTFF⟫.
+     - model bench at ff_hot: ceiling 1.7672 V from the three-times channel, against 1.769 V on transistors, and a fall of 61.7 mV to ten times. The model test bright_ceiling checks the choice. bright_silent at ff_hot, 4.2 and 7.8, three and ten times the light: all four fixes ended in error with bright set.

@@ -79,7 +79,10 @@ Core offset and strong light
 ----------------------------
 
 Core offset at the budget
-   The offset bench (one winner ramped against the other, comparator clocked at 10 MHz) gave a sigma of 3.3 mV at tt over 20 samples, 2.4 mV from the winner-take-alls and 2.1 mV from the comparator, against the 3 mV that leaves 5 sigma to the 15 mV row. M_A and M_F went from 32 to 64 um2 (W=64 L=1 in four fingers) and the comparator's input pair from 10 to 40 um2 (W=10 L=4 in two fingers, common centroid). On the schematic that gave 2.3 to 2.4 mV at the three corners while the inputs were drawn as single fingers with estimated wire loads, and 2.8 mV as finally drawn in fingers without them. The extracted core gives 2.2 to 3.4 mV (core_offset row of the CI run), and ff_hot stays above 3 mV, listed in signoff/pending. Doubling the pair alone, to 20 um2, gave 3.1 mV, because the winner-take-alls dominated.
+   The offset bench (one winner ramped against the other, comparator clocked at 10 MHz) gave a sigma of 3.3 mV at tt over 20 samples, 2.4 mV from the winner-take-alls and 2.1 mV from the comparator, against the 3 mV that leaves 5 sigma to the 15 mV row. M_A and M_F went from 32 to 64 um2 (W=64 L=1 in four fingers) and the comparator's input pair from 10 to 40 um2 (W=10 L=4 in two fingers, common centroid). On the schematic that gave 2.3 to 2.4 mV at the three corners while the inputs were drawn as single fingers with estimated wire loads, and 2.8 mV as finally drawn in fingers without them. The extracted core gave 2.2 to 3.4 mV with the bench's ideal 1 uA bias, and ff_hot stayed above 3 mV after three attempts (the pair at 20 and at 40 um2, and the mirrors at L=8, which gave 2.54 mV on the schematic at ff_hot against 2.16 mV without). Doubling the pair alone, to 20 um2, gave 3.1 mV, because the winner-take-alls dominated.
+
+Ideal bias in the core benches
+   The clip, dark and offset benches set vbn from an ideal 1 uA source at every corner, while the slice's bias cell gives 0.77 uA at ss_cold and 1.36 uA at ff_hot. The flag's trip at ff_hot read about 40 mV high, so the light at which the flag rises was given as 1.9 times the nominal where the slice trips at 1.67 times. These benches now run the bias cell. With it the offset sigma of the extracted core is 1.87 to 2.07 mV at the three corners (core_offset row of the CI run), and the stretch row is met. The bias cell's devices also change the order of the mismatch draws, so part of the change from 3.39 mV at ff_hot is the spread of a 20-sample sigma.
 
 Glitch read as a decision
    The first offset bench took the first rising edge of dec as the trip. dec spikes for about a nanosecond at some clock edges while the latch nodes ring, and the same sample read -19.5 mV under signoff and -11.5 mV when its deck was run again outside it. The bench now reads dec through a 10 ns filter that loads nothing, and a held decision still passes it within 20 ns.

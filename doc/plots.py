@@ -13,7 +13,8 @@ RUN = ROOT / "build/signoff/spotloc/spec"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NOTE = "drawn by doc/plots.py from the sign-off run in build/signoff/spotloc"
+MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
+NOTE = "doc/plots.py, from build/signoff/spotloc"
 
 
 class MissingRun(RuntimeError):
@@ -81,13 +82,13 @@ def plot_model():
         shown = [code if code != 31 else None for code in codes]
         whole.step(spots, shown, where="post", color=COLOURS[corner], linewidth=1, label=f"model {corner}")
         points = transistor_fixes(corner)
-        whole.plot([spot for spot, _ in points], [code for _, code in points], "o", color=COLOURS[corner],
-                   markersize=4, markerfacecolor="none")
+        whole.plot([spot for spot, _ in points], [code for _, code in points], MARKERS[corner], color=COLOURS[corner],
+                   markersize=5, markerfacecolor="none", label=f"transistors {corner}")
     ideal = [x / 100 for x in range(100, 1401)]
     whole.plot(ideal, [int(2 * x + 1e-9) for x in ideal], color="black", linewidth=0.5, linestyle=":", label="floor(2x)")
     whole.set_xlabel("spot position (pixel)")
     whole.set_ylabel("n_I")
-    whole.set_title("n_I, model steps and transistor fixes (circles)", fontsize=9)
+    whole.set_title("n_I, model steps and transistor fixes", fontsize=9)
     whole.legend(fontsize=7, loc="upper left")
     whole.grid(alpha=0.3)
 
@@ -146,14 +147,19 @@ def wake_lines(corner):
 
 def plot_wake():
     fig, axes = plt.subplots(1, 3, figsize=(9.0, 2.8))
+    tops = [0.0, 0.0, 0.0]
     for corner in CORNERS:
         time, reference, unit, vref = wake_lines(corner)
-        for axis, values in zip(axes, (reference, unit, vref)):
+        for index, (axis, values) in enumerate(zip(axes, (reference, unit, vref))):
             axis.plot(time, values, color=COLOURS[corner], linewidth=1, label=corner)
-    for axis, title in zip(axes, ("I_REF (uA)", "vbn unit current (uA)", "vref (V)")):
+            tops[index] = max(tops[index], values[-1])
+    # The start-up kick reaches several times the final current, so the scale
+    # is set from the settled values.
+    for axis, title, top in zip(axes, ("I_REF (uA)", "vbn unit current (uA)", "vref (V)"), tops):
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("time (us), en rises at 1 us")
         axis.set_xlim(0.5, 4)
+        axis.set_ylim(0, 1.6 * top)
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.04, 1, 1))

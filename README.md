@@ -39,22 +39,22 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | 5 us exposure at doubled light (stretch) | 0 bins | 0 | all 24 | 0 | core in the slice |
 | fix time with 5 us exposure (stretch) | 10 us | 8.7 us | every run | 1.3 us | core in the slice |
 | sleep current (stretch) | 1 uA | 0.057 uA | ff_hot | 0.94 uA | core in the slice |
-| core offset sigma, 20 samples (stretch) | 3 mV | 3.39 mV | ff_hot | missed by 0.39 mV | core alone |
+| core offset sigma, 20 samples (stretch) | 3 mV | 2.07 mV | ff_hot | 0.93 mV | core alone, bias cell |
 | spot on a pixel centre (3.0, 8.0): n_I within one bin | 1 bin | 1 | every corner | 0 | core in the slice |
 | spot on a pixel centre: no error | 0 | 0 | every corner | 0 | core in the slice |
 | n_I at 7.3, 5 mismatch samples of the whole slice | 0 bins | 0 | all 15 | 0 | core in the slice |
 | hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core alone |
-| headroom of the winner's input device at the flag, 20 samples | 10 mV | 24.2 mV | ff_hot | 14.2 mV | core, clip schematic |
-| fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | tt and ss_cold, 4.2 and 7.8 | 0 | core in the slice |
-| model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | ⟪MISSES⟫ | every corner | 0 | model, parameters from block runs with the core |
-| model's delta flip against the transistors', typical | 0.05 pixel | ⟪FLIPERR⟫ pixel | tt | ⟪FLIPMARGIN⟫ pixel | model, and core in the slice |
-| controller bench around the model | 0 checks | 0 | 352 fixes | 0 | model and controller RTL |
+| headroom of the winner's input device at the flag, 20 samples | 10 mV | 31.6 mV | ff_hot | 21.6 mV | core, clip and bias schematic |
+| fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | all 12, 4.2 and 7.8 | 0 | core in the slice |
+| model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
+| model's delta flip against the transistors', typical | 0.05 pixel | 0.0027 pixel | tt | 0.047 pixel | model, and core in the slice |
+| controller bench around the model | 0 checks | 0 | 573 fixes | 0 | model and controller RTL |
 | controller outputs unknown after reset | 0 | 0 | | 0 | controller RTL |
-| violations after the stock flow | 0 | ⟪VIOL⟫ | | 0 | controller, routed |
-| setup slack, slow and fast corners, 5 % derate | 0 ns | ⟪SETUP⟫ ns | ⟪SETUPAT⟫ | ⟪SETUP⟫ ns | controller, routed |
-| hold slack, slow and fast corners, 5 % derate | 0 ns | ⟪HOLD⟫ ns | ⟪HOLDAT⟫ | ⟪HOLD⟫ ns | controller, routed |
+| violations after the stock flow | 0 | 0 | | 0 | controller, routed |
+| setup slack, slow and fast corners, 5 % derate | 0 ns | 43.5 ns | slow | 43.5 ns | controller, routed |
+| hold slack, slow and fast corners, 5 % derate | 0 ns | 0.164 ns | fast | 0.164 ns | controller, routed |
 
-The six rows from "spot on a pixel centre" to "fixes more than one bin off" are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice ends in SIGNOFF OPEN, with the model, logic and flow rows open (see Status).
+The six rows from "spot on a pixel centre" to "fixes more than one bin off" are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS too, with its three planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (the model's CDS gain reads 1.81 and model_exact fails) and the autozero held one clock too long (the logic bench fails).
 
 ### Decision margin
 
@@ -62,15 +62,15 @@ The offset bench ramps the two winners apart at 5 mV/us with the comparator cloc
 
 | Corner | Sigma | Worst offset | 15 mV in sigmas |
 |---|---|---|---|
-| tt | 2.77 mV | +6.0 mV | 5.4 |
-| ss_cold | 2.21 mV | +/-4.0 mV | 6.8 |
-| ff_hot | 3.39 mV | +7.0 mV | 4.4 |
+| tt | 1.87 mV | -4.0 mV | 8.0 |
+| ss_cold | 1.88 mV | -4.5 mV | 8.0 |
+| ff_hot | 2.07 mV | -4.0 mV | 7.2 |
 
-The winner-take-alls contribute 1.8 to 2.5 mV of it and the comparator 1.0 to 2.0 mV. The same bench on the schematic core gave 2.16 mV at ff_hot, and the extracted and schematic runs draw their mismatch in a different order, so part of that gap is the spread of a 20-sample sigma. The stretch row stays listed as unmet in `signoff/pending` with its three attempts.
+The winner-take-alls contribute about 1.9 to 2.0 mV of it and the comparator 0.7 to 1.0 mV. The bench now runs the slice's own bias cell, whose unit current is 0.77 uA at ss_cold and 1.36 uA at ff_hot, where it used an ideal 1 uA source before. With that source the extracted core gave 3.39 mV at ff_hot. The bias cell's devices also change the order in which the mismatch is drawn, so part of that difference is the spread of a 20-sample sigma. The stretch row is now met at every corner.
 
 ### Strong light
 
-The bench photodiode runs from dark to ten times the nominal light. Over the 20 samples of the clip row, the flag trips once the brightest input of a group is at least 0.33 V (ss_cold), 0.52 V (tt) or 0.70 V (ff_hot) above vref, against a nominal peak of about 0.27, 0.31 and 0.38 V. Delta therefore stops being decided by the light at about 1.3 times the nominal light at ss_cold, 1.7 times at tt and 1.9 times at ff_hot, and from there the fix ends in error and bright. At three and ten times the light all eight fixes of the bright_silent row, and all sixteen of the crossings, ended in error with bright set.
+The bench photodiode runs from dark to ten times the nominal light. With the block runs of the model, the flag rises for a spot on a pixel centre at 1.42 times the nominal light at ss_cold, 1.64 times at tt and 1.67 times at ff_hot, and from there the fix ends in error with bright set. Up to that light Delta is decided by the light. At three and ten times the light all twelve fixes of the bright_silent row (three corners, 4.2 and 7.8) ended in error with bright set, as did twelve fixes at 5.01 and 5.2 pixels with 2.5 and 4 times the light at the three corners, run outside CI. Over the 20 samples of the clip row the winner's input device keeps at least 31.6 mV when the flag rises.
 
 ### Core layout
 
@@ -80,9 +80,9 @@ The sixteen input devices of both winner-take-alls form one interdigitated row (
 
 ### Model and controller
 
-The real-number model (`model/spotloc_model.sv`) follows the slice from the photodiodes to dec and clip, and `model/spotloc_macro.sv` joins it to the controller. Its parameters come from four block runs of the transistor cells, with the extracted core, at the same corner, made by the model bench in every sign-off run (`model/README.md`). With them the model puts every position from 1.0 to 14.0 pixels that lies more than 0.15 pixel from a bin edge into its ideal bin at all three corners. The flip bench bisects whole-slice fixes near 7.5 pixels at tt and brackets the transistor flip to 0.0125 pixel at ⟪TFLIP⟫; the model's flip from the same corner's block runs is at ⟪MFLIP⟫. The model's parameters at each corner are in the datasheet.
+The real-number model (`model/spotloc_model.sv`) follows the slice from the photodiodes to dec and clip, and `model/spotloc_macro.sv` joins it to the controller. Its parameters come from four block runs of the transistor cells, with the extracted core, at the same corner, made by the model bench in every sign-off run (`model/README.md`). With them the model puts every position from 1.0 to 14.0 pixels that lies more than 0.15 pixel from a bin edge into its ideal bin at all three corners. The flip bench bisects whole-slice fixes near 7.5 pixels at tt and brackets the transistor flip to 0.0125 pixel, between 7.4875 and 7.5000; the model's flip from the same corner's block runs is at 7.4965, 0.0027 pixel from the bracket's centre. The model's parameters at each corner are in the datasheet.
 
-The controller's bench (`tb/spotloc_tb.sv`) runs 352 fixes through the model and checks every line clock by clock: the whole range in both exposure modes, dark, spots on pixel centres, every forced pattern of lines, a clipped winner, start during a fix, reset in every state and 20 back-to-back fixes at 100k fixes/s. It found one fault in the controller, a start raised in the last clocks of a fix that began a second fix at once, now fixed (see the failure notes). The reset test (`tb/reset_tb.sv`) leaves no output unknown. The stock OpenROAD flow (`flow/run.sh`, sky130hd) routes the controller with no violation: ⟪FLOWCELLS⟫.
+The controller's bench (`tb/spotloc_tb.sv`) runs 573 fixes through the model and checks every line clock by clock: the whole range in both exposure modes, dark, spots on pixel centres, every forced pattern of lines, a clipped winner, start during a fix, reset in every state and 20 back-to-back fixes at 100k fixes/s. It found one fault in the controller, a start raised in the last clocks of a fix that began a second fix at once, now fixed (see the failure notes). The reset test (`tb/reset_tb.sv`) leaves no output unknown. The stock OpenROAD flow (`flow/run.sh`, sky130hd) routes the controller with no violation in 326 cells (2467 um2 of cells on a 74.6 um square die), with 43.5 ns of setup slack at the slow corner (ss, 1.60 V, -40 C) and 0.164 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), each timed alone with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is its fastest view. Its `make lvs` is not run, because it fails as installed, and no LVS of the controller is made.
 
 ### Datasheet
 
@@ -121,7 +121,9 @@ The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROO
 
 ## Status
 
-`signoff run signoff/core.toml` ends in `SIGNOFF PASS` and `signoff run signoff/spotloc.toml` in `SIGNOFF OPEN`. The open items are in `signoff/pending`: the real-number model and its flip search, the logic bench and reset test, the controller's OpenROAD flow, the datasheet, two planted faults (one in a circuit that moves a model figure, one in the controller), and the core offset stretch row at ff_hot.
+`signoff run signoff/core.toml` and `signoff run signoff/spotloc.toml` both end in `SIGNOFF PASS`, and so do `signoff run --release` on each (run on a clean clone of this revision after its CI run: every check passed, release true, nothing left out). `signoff/pending` holds no open item: every row and part of the specification is built and met, the stretch rows included.
+
+What is not checked: no LVS of the controller's routed layout is made (the stock flow's `make lvs` fails as installed), the fast corner of the flow is the kit's fastest Liberty (1.95 V, -40 C) because it has none at 1.98 V, the noise is an estimate from `.noise` on the schematic core, and the model is compared with the transistors at the nominal light and at 0.25 to 0.3 times it, on nominal runs only.
 
 ## Files
 
