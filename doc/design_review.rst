@@ -61,7 +61,7 @@ Findings of the first review
      - The CI time left out the fault phase, which reruns a row at every corner.
      - medium
      - tstep and tmax are set in the fix deck; planted faults are to be aimed at short rows.
-     - One fix run with the extracted core took 49 s on average over the 53 fix runs of the CI run, eight at once on 8 cores. CI took 19 minutes on 8 cores and 145 core-minutes, the fault phase included (about 35 s for the two planted faults, aimed at fpn and at the core's LVS).
+     - One fix run with the extracted core took 36 s on average over the 57 fix runs of the CI run, eight at once on 8 cores. CI took 19 minutes on 8 cores and 138 core-minutes, the fault phase included (110 s for the three faults of the slice, aimed at fpn, model_exact and logic_bench, and 5 s for the core's layout fault). The flip search, seven fixes in series at tt only, took 4.0 minutes and runs beside the other benches.
    * - DR10
      - The 1 uA sleep figure had no leakage count.
      - low

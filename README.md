@@ -94,7 +94,7 @@ The controller's bench (`tb/spotloc_tb.sv`) runs 573 fixes through the model and
 
 ### Time
 
-One fix with the extracted core took 49 s on average in the CI run of this revision, with eight runs at once on 8 cores. The CI run of this revision took 19 minutes on this machine's 8 cores and 145 core-minutes (user and system time of the whole run), faults included, so a 2-core machine needs about 75 minutes.
+In the CI run of this revision one fix with the extracted core took 36 s on average (57 fix runs, eight runs at once on 8 cores), the model bench 75 to 79 s a corner, the flip search 4.0 minutes, the flow 2.2 minutes and the logic bench 19 s. The whole CI run took 19 minutes on this machine's 8 cores and 138 core-minutes (user and system time of the whole run), the fault phase (110 s) included, so a 2-core machine needs about 70 minutes. The two release runs took 2 and 20 minutes more.
 
 ## Getting started
 
