@@ -127,7 +127,7 @@ Review of the first cut
      - Above about three times the nominal light Delta followed the comparator's offset, and at six times every fix run stopped with "timestep too small".
      - high
      - The bench photodiode clamps at ground, a clipped-winner flag (clip cell) was added, and the controller sets error and bright when it is set. The SR latch is cleared in power-down.
-     - bright_silent at tt and ss_cold, 4.2 and 7.8, three and ten times the light: every fix ends in error with bright set, none is silently off. clip_headroom: the flag rises with at least 24.2 mV left on the winner's input device over 20 samples at every corner. dark_lines: no hot line in 60 runs.
+     - bright_silent at every corner, 4.2 and 7.8, three and ten times the light: every fix ends in error with bright set, none is silently off. clip_headroom, with the bias cell (MR3): the flag rises with at least 31.6 mV left on the winner's input device over 20 samples at every corner. dark_lines: no hot line in 60 runs.
 
 Review of the clipped-winner flag
 ---------------------------------
@@ -147,12 +147,12 @@ The flag is an architecture change (a new block, a new slice output and a new co
      - A W=1 replica of the W=4 diode load falls in another model bin, about 30 mV off, so a lone clipped winner never tripped the flag, and a spot just above a pixel centre at about three times the light gave a code two bins off with error low.
      - high
      - The replica is the same device as M_B on four unit sinks.
-     - clip bench: the trip sits where the winner's input device has 24.2 to 54.9 mV left, over 20 samples at every corner.
+     - clip bench with the bias cell: the trip sits where the winner's input device has 31.6 to 57.6 mV left, over 20 samples at every corner.
    * - CR2
      - The designed allowance (about 20 mV) was smaller than twice the flag's own offset.
      - medium
      - The follower runs at half M_F's current density and the comparator pair is sized 2:1, so the flag trips with about 50 mV left, and the pair is W=16 and W=8 at L=2.
-     - clip_headroom row, as above, with a sample sigma of 3.9 to 4.7 mV. bins holds at every corner, so the flag never rises at the nominal light.
+     - clip_headroom row, as above, with a sample sigma of 5.6 to 6.3 mV (bias cell). bins holds at every corner, so the flag never rises at the nominal light.
    * - CR3
      - The five-transistor comparator's low level reaches 0.67 V at ff_hot, where a minimum inverter conducts.
      - medium
