@@ -197,7 +197,7 @@ A fresh reader worked the real-number model and the logic bench against the tran
      - The model took y as the largest input. On transistors M_F carries the sum of the mirrored currents, so y is a soft maximum. At tt, 7.3 and 0.25 times the light y_O - y_E is +4.18 mV on transistors and was +13.84 mV in the model, and at ss_cold, 2.2 and 0.3 times, -7.30 mV against -20.62 mV.
      - medium
      - y = s ln sum exp(out_k / s), with s = TieBand / ln 2, before the follower's gain, offset and ceiling. The follower's gain and offset are now referred to that soft maximum of the measured inputs, so the lift is not counted twice.
-     - With the tt and ss_cold block runs the model gives +4.02 mV and -7.54 mV in the two cases, and y_E at ff_hot, 7.7, nominal light within 0.23 mV of the transistors. The model test soft_maximum checks the lift of two equal inputs (exactly TieBand) and of eight (3 TieBand), and fails a doubled slope, a swapped sign and a lift added after the gain. The model is checked down to 0.25 times the light, on nominal runs only.
+     - The transistor figures come from single fixes outside CI (``signoff sim signoff/spotloc.toml fix --corner tt --at spot=7.3 --at gain=0.25``, and ss_cold at 2.2 and 0.3). With the parameters of the model bench at tt and ss_cold, run in Icarus outside CI, the model gives +4.02 mV and -7.54 mV in the two cases, and y_E at ff_hot, 7.7, nominal light within 0.23 mV of the transistors. The model test soft_maximum checks the lift of two equal inputs (exactly TieBand) and of eight (3 TieBand), and fails a doubled slope, a swapped sign and a lift added after the gain. The model is checked down to 0.25 times the light, on nominal runs only.
    * - MR3
      - The clip, dark and offset benches set vbn from an ideal 1 uA source at every corner, while the bias cell's unit is 0.15 I_REF (0.76 uA at ss_cold, more at ff_hot). The clip trip at ff_hot sat about 40 mV high, so the README's light at which the flag rises (1.9 times at ff_hot) was wrong.
      - medium
