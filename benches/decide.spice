@@ -7,11 +7,10 @@
 
 * SUPPLY, BIAS AND CONTROL
 vdd vdd 0 {vdd}
-* The core's own configuration holds the drawn core alone, so its unit current
-* comes from a source here at the bias cell's design value.
-ibias 0 vbn 1u
-xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-ven en_b 0 0
+* The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
+ven en 0 {vdd}
+ven_b en_b 0 0
+xbias vdd 0 en en_b vbn vref_bias bias
 vclk clk_source 0 pwl 0 0 1.05u 0 1.053u {vdd} 1.25u {vdd} 1.253u 0 2.35u 0 2.353u {vdd} 2.55u {vdd} 2.553u 0
 rclk clk_source cmp_clk 1k
 

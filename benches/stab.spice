@@ -3,27 +3,23 @@ Loop stability of the CDS stage and the winner-take-all output
 .option gmin=1e-15
 
 * SUPPLY, BIAS AND CDS PHASE LEVELS
+* The slice's own bias cell gives vbn and vref, so both loops run at each
+* corner's unit current.
 vdd vdd 0 {vdd}
-vref vref 0 {vdd/2}
-ibias vdd vbn 1u
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vpd pd 0 {vdd}
+ven en 0 {vdd}
+ven_b en_b 0 0
+xbias vdd 0 en en_b vbn vref bias
+vpd pd 0 dc {vdd} ac 0
 vrst rst_b 0 {vdd}
 vsel sel 0 {vdd}
 vsmp smp 0 {vdd}
 vsmpb smp_b 0 0
 vaz az 0 {vdd}
 vazb az_b 0 0
-ven en_b 0 0
 
 * CELLS
 xpix vdd 0 pd rst_b sel col pixel
 xc vdd 0 col out vref vbn smp smp_b az az_b en_b cds
-
-* WINNER-TAKE-ALL INPUT
-xma vdd out wsrc 0 sky130_fd_pr__nfet_01v8_lvt W=64 L=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
-vwsrc wsrc 0 0.45
-xwire out 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 
 * LOOP BREAK AT THE INVERTING INPUT GATE
 * The loop closes inside the cell, so the cell's M_INM is scaled to nothing below and this
@@ -40,22 +36,30 @@ cgb_copy xc.x 0 1f
 lhold out hold 1e9
 vshift hold xc.x 0
 
-* WINNER-TAKE-ALL OUTPUT LOOP
-vclk cmp_clk 0 0
-
-* INPUTS
-* The winner is driven without source impedance and the others sit 0.3 V below it, so the
-* cell is a unity follower of in0 and its loop gain is H/(1-H) with H = v(y)/v(in0).
-* Against a loop break at the gate of M_F it reads low, by 6 to 10 degrees in
-* the block runs made while the cell was designed.
-vwin in0 0 dc {vdd/2+0.3} ac 1
-vrest in1 0 {vdd/2}
-
 * CORE WITH THE COMPARATOR INPUT AS LOAD
-* The even winner-take-all is the loop under test. The odd inputs sit together
-* 0.3 V above vref, so y_o rests there as the comparator's other input.
-vother other 0 {vdd/2+0.3}
-xcore vdd 0 vbn en_b cmp_clk in0 in1 in1 in1 in1 in1 in1 in1 other other other other other other other other
+* The CDS output drives the even group's winner, so the CDS sees the real
+* winner-take-all input with its tail, and the winner-take-all loop is driven
+* through the CDS. The other even inputs sit at vdd/2 and the odd ones 0.3 V
+* above it, each through 10 kOhm, so y_o rests there as the comparator's other input.
+vclk cmp_clk 0 0
+vrest rest_source 0 {vdd/2}
+vother other_source 0 {vdd/2+0.3}
+rrest1 rest_source in1 10k
+rrest2 rest_source in2 10k
+rrest3 rest_source in3 10k
+rrest4 rest_source in4 10k
+rrest5 rest_source in5 10k
+rrest6 rest_source in6 10k
+rrest7 rest_source in7 10k
+rother0 other_source other0 10k
+rother1 other_source other1 10k
+rother2 other_source other2 10k
+rother3 other_source other3 10k
+rother4 other_source other4 10k
+rother5 other_source other5 10k
+rother6 other_source other6 10k
+rother7 other_source other7 10k
+xcore vdd 0 vbn en_b cmp_clk out in1 in2 in3 in4 in5 in6 in7 other0 other1 other2 other3 other4 other5 other6 other7
 + y y_o w0 w1 w2 w3 w4 w5 w6 w7 v0 v1 v2 v3 v4 v5 v6 v7 dec core
 
 .control
@@ -115,9 +119,9 @@ foreach phase 0 1 2
   let out_v = v(out)
   let x_v = v(xc.x)
   let col_v = v(col)
-  let load_ff = 1e15*(@m.xma.msky130_fd_pr__nfet_01v8_lvt[cgg] + @m.xma.msky130_fd_pr__nfet_01v8_lvt[cgdo] + @m.xma.msky130_fd_pr__nfet_01v8_lvt[cgso]) + 9.5
-  echo "winner-take-all input and wire on out: $&load_ff fF"
-  echo "col $&col_v out $&out_v x $&x_v cgs $cgs_value cgd $cgd_value cgb $cgb_value"
+  let vref_v = v(vref)
+  let tail_v = v(xcore.xwta_even.tail)
+  echo "col $&col_v out $&out_v x $&x_v vref $&vref_v wta tail $&tail_v cgs $cgs_value cgd $cgd_value cgb $cgb_value"
 
   ac dec 40 1k 10g
   let loop = -v(xc.x)/v(gate)
@@ -150,8 +154,24 @@ end
 echo "cds_pm_deg = $worst"
 
 * WINNER-TAKE-ALL LOOP
+* The CDS stays in the amplify phase with the winner 0.3 V above vref, its
+* own M_INM back in place and the replica scaled away. The light is modulated
+* at pd, and the follower's closed-loop gain H = v(y)/v(out) gives the loop
+* gain H/(1-H). Against a loop break at the gate of M_F it reads low, by 6 to
+* 10 degrees in the block runs made while the cell was designed.
+alter @m.xc.xm_inm.msky130_fd_pr__nfet_01v8_lvt[m] = 1
+alter @m.xrep.msky130_fd_pr__nfet_01v8_lvt[m] = 1e-9
+alter cgs_copy = 1e-18
+alter cgd_copy = 1e-18
+alter cgb_copy = 1e-18
+alter @vinject[acmag] = 0
+alter @vpd[acmag] = 1
+op
+let out_v = v(out)
+let y_v = v(y)
+echo "winner at $&out_v V, y at $&y_v V"
 ac dec 40 10k 10g
-let loop = v(y)/(1-v(y))
+let loop = v(y)/(v(out)-v(y))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac wta_ugf_hz when loop_db=0

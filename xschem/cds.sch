@@ -22,6 +22,9 @@ T {2 I_U from vbn:
 OTA tail current} 440 -710 0 0 0.25 0.25 {}
 T {L=0.5: low leakage, holds
 out at vss in sleep} 860 -830 0 0 0.25 0.25 {}
+T {60 fF: CDS loop keeps its
+phase margin with the
+winner-take-all input as load} 935 -700 0 0 0.25 0.25 {}
 T {wire load: 20 um of
 m1 to the core edge} 1115 -700 0 0 0.25 0.25 {}
 T {2 I_U: column sink sets
@@ -69,7 +72,10 @@ N 140 -900 140 -850 {lab=mir}
 N 460 -930 460 -890 {lab=out}
 N 460 -890 460 -850 {lab=out}
 N 460 -890 720 -890 {lab=out}
-N 720 -890 1100 -890 {lab=out}
+N 720 -890 920 -890 {lab=out}
+N 920 -890 1100 -890 {lab=out}
+N 920 -770 920 -890 {lab=out}
+N 920 -710 920 -580 {lab=vss}
 N 1100 -890 1240 -890 {lab=out}
 N 140 -820 300 -820 {lab=vss}
 N 300 -820 460 -820 {lab=vss}
@@ -86,7 +92,8 @@ N 200 -580 300 -580 {lab=vss}
 N 300 -580 420 -580 {lab=vss}
 N 420 -580 720 -580 {lab=vss}
 N 720 -580 840 -580 {lab=vss}
-N 840 -580 1100 -580 {lab=vss}
+N 840 -580 920 -580 {lab=vss}
+N 920 -580 1100 -580 {lab=vss}
 N 720 -770 720 -890 {lab=out}
 N 720 -710 720 -580 {lab=vss}
 N 720 -740 840 -740 {lab=vss}
@@ -171,6 +178,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 -340 0 0 {name=M_FBP W=1 L=0.35 nf=1 mul
 C {sky130_fd_pr/nfet_01v8.sym} 700 -740 0 0 {name=M_CLAMP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -180 0 0 {name=C_wire_x model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -60 0 0 {name=C_wire_f model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -740 0 0 {name=C_COMP model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -740 0 0 {name=C_wire_out model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {iopin.sym} -480 -1060 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -480 140 0 1 {name=p2 lab=vss}

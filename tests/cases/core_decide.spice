@@ -50,3 +50,9 @@ vsense5 sense5 vss 0.10
 vsense6 sense6 vss 0.10
 vsense7 sense7 vss 0.10
 .ends stand_in_wta_odd
+
+* Stand-in bias: the stand-in core draws nothing from vbn.
+.subckt bias vdd vss en en_b vbn vref
+rvbn vbn vss 1meg
+rvref vref vss 1meg
+.ends bias
