@@ -10,7 +10,8 @@ T {ODD FOLLOWER AND COMPARATOR} 500 -1140 0 0 0.4 0.4 {}
 T {SECOND STAGES} -1220 -420 0 0 0.4 0.4 {}
 T {CLIP NAND} 0 -420 0 0 0.4 0.4 {}
 T {r sits at the winner's a node. t is n UT ln2 above the WTA tail and M_CT
-adds n UT ln2 more, so cmp rises with about 50 mV left on the winner's M_A.} -240 -1100 0 0 0.25 0.25 {}
+adds n UT ln4 more, so cmp rises with about 70 mV left on the winner's M_A,
+while y still passes the difference between the groups.} -240 -1100 0 0 0.25 0.25 {}
 T {cmp only falls to cs (up to 0.67 V at ff_hot), which would leave an inverter
 conducting. A common-source stage on a 1 I_U sink restores the rails.} -1220 -380 0 0 0.25 0.25 {}
 T {W=32 at 1 I_U, half the
@@ -21,8 +22,8 @@ T {L=2: high output
 resistance, sharp trip} -910 -872 0 1 0.2 0.2 {}
 T {L=2: high output
 resistance, sharp trip} -490 -872 0 0 0.2 0.2 {}
-T {W=16, 2x M_CR:
-n UT ln2 more} -890 -692 0 0 0.2 0.2 {}
+T {W=32, 4x M_CR:
+n UT ln4 more} -890 -692 0 0 0.2 0.2 {}
 T {W=8, L=2 for
 matching to M_CT} -510 -692 0 1 0.2 0.2 {}
 T {1 I_U unit: tail of
@@ -43,8 +44,8 @@ T {L=2: high output
 resistance, sharp trip} 910 -872 0 0 0.2 0.2 {}
 T {W=8, L=2 for
 matching to M_CT} 510 -692 0 0 0.2 0.2 {}
-T {W=16, 2x M_CR:
-n UT ln2 more} 890 -692 0 1 0.2 0.2 {}
+T {W=32, 4x M_CR:
+n UT ln4 more} 890 -692 0 1 0.2 0.2 {}
 T {1 I_U unit: tail of
 the comparator} 710 -532 0 0 0.2 0.2 {}
 T {W=32 at 1 I_U, half the
@@ -246,7 +247,7 @@ C {lab_pin.sym} -1080 -800 0 1 {name=l7 lab=vss}
 C {lab_wire.sym} -1080 -720 0 0 {name=l8 lab=te}
 C {sky130_fd_pr/nfet_01v8.sym} -1220 -560 0 0 {name=M_FSINKE W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1240 -560 0 0 {name=l9 lab=vbn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -920 -720 0 0 {name=M_CTE W=16 L=2 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -920 -720 0 0 {name=M_CTE W=32 L=2 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -480 -720 0 1 {name=M_CRE W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -700 -700 0 0 {name=l10 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -880 -900 0 1 {name=M_LDE W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -257,7 +258,7 @@ C {lab_wire.sym} -800 -640 0 0 {name=l13 lab=cs_e}
 C {sky130_fd_pr/nfet_01v8.sym} -720 -560 0 0 {name=M_CTAILE W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -740 -560 0 0 {name=l14 lab=vbn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 -720 0 0 {name=M_CRO W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -720 0 1 {name=M_CTO W=16 L=2 nf=2 mult=1 ad=2.32 pd=16.58 as=4.64 ps=33.16 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -720 0 1 {name=M_CTO W=32 L=2 nf=4 mult=1 ad=4.64 pd=33.16 as=6.96 ps=49.74 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 700 -700 0 0 {name=l15 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -900 0 1 {name=M_LOO W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 880 -900 0 0 {name=M_LDO W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

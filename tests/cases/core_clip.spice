@@ -1,12 +1,16 @@
-* Stand-in core and flag for the clip measures. The even winner's headroom is
-* 1.4 V less its input and the flag rises at y_e = 1.351 V, so the even trip
-* reads 1.351 V and 49 mV (within the ramp's 2 mV time step). The odd headroom is 1.5 V
-* less its input and y_o leads it by 50 mV, so the odd trip at y_o = 1.451 V
-* reads 1.401 V and 99 mV. The even trip is lower, 0.451 V above vref at 1.8 V.
+* Stand-in core and flag for the clip measures. y_o follows its input exactly,
+* and y_e follows its input but gives up half of every volt above 1.30 V. The
+* flag rises at y_e = 1.351 V or y_o = 1.451 V.
+* With the even winner leading, y_e reaches 1.351 V at an input of 1.402 V, where
+* y_o = 1.352 V: the 50 mV lead has become -1 mV, a loss of 51 mV, and the even
+* headroom (1.45 V less the input) is 48 mV. With the odd winner leading, the
+* flag rises at 1.451 V with y_e = 1.3505 V: the lead has grown to 100.5 mV, a
+* loss of -50.5 mV, and the odd headroom (1.55 V less the input) is 99 mV.
+* The even trip is lower, 0.502 V above vref at 1.8 V.
 .subckt core vdd vss vbn en_b cmp_clk ine0 ine1 ine2 ine3 ine4 ine5 ine6 ine7 ino0 ino1 ino2 ino3 ino4 ino5 ino6 ino7
 + y_e y_o win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7 win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec
-beven y_e vss v=v(ine4, vss)
-bodd y_o vss v=v(ino4, vss) + 0.05
+beven y_e vss v=v(ine4, vss) - 0.5 * max(v(ine4, vss) - 1.30, 0)
+bodd y_o vss v=v(ino4, vss)
 xwta_even ine4 vss stand_in_wta_even
 xwta_odd ino4 vss stand_in_wta_odd
 rdec dec vss 10k
@@ -14,12 +18,12 @@ rdec dec vss 10k
 
 .subckt stand_in_wta_even in vss
 va a4 vss 1.0
-btail tail vss v=v(in, vss) - 0.4
+btail tail vss v=v(in, vss) - 0.45
 .ends stand_in_wta_even
 
 .subckt stand_in_wta_odd in vss
 va a4 vss 1.0
-btail tail vss v=v(in, vss) - 0.5
+btail tail vss v=v(in, vss) - 0.55
 .ends stand_in_wta_odd
 
 .subckt clip vdd vss vbn en_b y_e y_o clip
