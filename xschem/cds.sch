@@ -8,8 +8,9 @@ T {OTA} 200 -1130 0 0 0.4 0.4 {}
 T {OUTPUT CLAMP AND LOAD} 700 -950 0 0 0.4 0.4 {}
 T {COLUMN SINK AND SAMPLING} -400 -300 0 0 0.4 0.4 {}
 T {AUTOZERO AND FEEDBACK SWITCHES} 360 -540 0 0 0.4 0.4 {}
-T {x and f sit near vdd/2, so on the az edge the x and vref
-switches open before the switch from f to out closes.} 360 -505 0 0 0.25 0.25 {}
+T {az_b lags az by one inverter in the drivers, so when az falls f joins
+out through M_FBP while the x and vref switches still conduct through
+their pfets, for about one gate delay. The fpn bench reads what that leaves.} 360 -505 0 0 0.25 0.25 {}
 T {L=2: high output resistance
 for open-loop gain} -200 -1000 0 0 0.25 0.25 {}
 T {L=2: high output resistance
