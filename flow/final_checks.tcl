@@ -44,3 +44,30 @@ if { $unrouted == 0 && ![design_is_routed -verbose] } {
   error "design_is_routed finds an unrouted net that the net scan missed"
 }
 puts "figure $::env(CORNER) unrouted_nets $unrouted"
+
+# DRC AND ANTENNAS
+# Both are counted on the final database, after fill, with the detailed
+# router's own checker, rather than read from the route step's report.
+set prefix $::env(REPORTS)/final_$::env(CORNER)
+set antennas [check_antennas -report_file ${prefix}_antennas.rpt]
+if { ![string is integer -strict $antennas] } {
+  error "check_antennas returned '$antennas', not a count"
+}
+puts "figure $::env(CORNER) antenna_nets $antennas"
+
+drt::check_drc -output_file ${prefix}_drc.rpt
+set category [[ord::get_db_block] findMarkerCategory DRC]
+if { $category == "NULL" } {
+  error "the DRC check left no marker category"
+}
+set markers [$category getMarkerCount]
+
+# Each marker is one entry in the report, and a report that disagrees
+# means one of the two was not read as written.
+set report [open ${prefix}_drc.rpt]
+set entries [regexp -all -line {^violation type:} [read $report]]
+close $report
+if { $entries != $markers } {
+  error "the DRC check gives $markers markers and ${prefix}_drc.rpt $entries entries"
+}
+puts "figure $::env(CORNER) drc_violations $markers"

@@ -35,36 +35,15 @@ if grep -q '^\[ERROR' "$run/flow.log"; then
 fi
 
 results=$run/results/sky130hd/spotloc_ctrl/base
-reports=$run/reports/sky130hd/spotloc_ctrl/base
-logs=$run/logs/sky130hd/spotloc_ctrl/base
-for file in "$results/6_final.gds" "$results/6_final.odb" "$results/6_final.sdc" \
-  "$results/6_final.spef" "$logs/5_2_route.log"; do
+for file in "$results/6_final.gds" "$results/6_final.odb" "$results/6_final.sdc" "$results/6_final.spef"; do
   [ -s "$file" ] || fail "missing or empty $file"
 done
-# Both reports are empty on a clean route, but must exist.
-for file in "$reports/5_route_drc.rpt" "$reports/drt_antennas.log"; do
-  [ -f "$file" ] || fail "missing $file"
-done
 
-# ROUTING DRC
-drc=$(grep -c '^violation type:' "$reports/5_route_drc.rpt" || true)
-if [ "$drc" -eq 0 ] && grep -q '[^[:space:]]' "$reports/5_route_drc.rpt"; then
-  fail "unparsed lines in $reports/5_route_drc.rpt"
-fi
-
-# ANTENNAS
-# The last check_antennas of the route step gives the count, and its report
-# lists the nets.
-antenna=$(sed -n 's/^\[INFO ANT-0002\] Found \([0-9][0-9]*\) net violations\.$/\1/p' \
-  "$logs/5_2_route.log" | tail -n 1)
-[ -n "$antenna" ] || fail "no antenna count in $logs/5_2_route.log"
-if [ "$antenna" -eq 0 ] && grep -q '[^[:space:]]' "$reports/drt_antennas.log"; then
-  fail "antenna report $reports/drt_antennas.log lists nets against a count of 0"
-fi
-
-# TIMING
+# FINAL CHECKS
 # Each corner is timed in a session of its own, as sign-off does, with only
-# its own Liberty loaded.
+# its own Liberty loaded. Both sessions also count DRC markers, antenna
+# violations and unrouted nets on the final database, and the slow one's
+# counts are taken.
 number='^-?[0-9]+(\.[0-9]+)?$'
 declare -A figures
 for corner in slow fast; do
@@ -73,17 +52,19 @@ for corner in slow fast; do
   [ -f "$liberty" ] || fail "no Liberty for the $corner corner ($liberty)"
 
   log=$run/sta_$corner.log
-  RESULTS=$results LIBERTY=$liberty CORNER=$corner \
+  RESULTS=$results REPORTS=$run LIBERTY=$liberty CORNER=$corner \
     openroad -no_init -no_splash -exit -threads "$NUM_CORES" "$root/flow/final_checks.tcl" \
-    >"$log" 2>&1 || fail "timing at the $corner corner stopped, see $log"
+    >"$log" 2>&1 || fail "final checks at the $corner corner stopped, see $log"
 
-  for figure in setup_slack_ns hold_slack_ns unrouted_nets; do
+  for figure in setup_slack_ns hold_slack_ns unrouted_nets drc_violations antenna_nets; do
     value=$(sed -n "s/^figure $corner $figure //p" "$log")
     [[ $value =~ $number ]] || fail "no $figure at the $corner corner in $log"
     figures[$corner.$figure]=$value
   done
 done
 
+drc=${figures[slow.drc_violations]}
+antenna=${figures[slow.antenna_nets]}
 unrouted=${figures[slow.unrouted_nets]}
 setup=$(printf '%s\n' "${figures[slow.setup_slack_ns]}" "${figures[fast.setup_slack_ns]}" | sort -g | head -n 1)
 hold=$(printf '%s\n' "${figures[slow.hold_slack_ns]}" "${figures[fast.hold_slack_ns]}" | sort -g | head -n 1)

@@ -15,12 +15,18 @@ set_input_delay -clock clk -max 50.0 $analog_inputs
 set_input_delay -clock clk -min 0.0 $analog_inputs
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y $analog_inputs
 
+# LEVEL
+# level rises at any moment of the exposure and passes through a two-stage
+# synchroniser of its own.
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports level]
+set_false_path -from [get_ports level]
+
 # HOST INPUTS
-# start passes through the two-stage synchroniser. fast is sampled only as
-# start_sync rises, and the host holds it steady around start.
-set host_inputs [get_ports {start fast rst_n}]
+# start passes through the two-stage synchroniser. fast and auto are sampled
+# only as start_sync rises, and the host holds them steady around start.
+set host_inputs [get_ports {start fast auto rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $host_inputs
-set_false_path -from [get_ports {start fast}]
+set_false_path -from [get_ports {start fast auto}]
 
 # rst_n is released without regard to clk. Every register reloads its reset
 # value in SLEEP while start is low, so a release that misses an edge at some

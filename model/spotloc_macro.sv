@@ -21,23 +21,26 @@ module spotloc_macro #(
   parameter real CmpOffset     = 0.0,
   parameter real ClipTripEven  = 1.44,
   parameter real ClipTripOdd   = 1.44,
+  parameter real LevelTrip     = 0.12 * Vdd,
+  parameter real StopDelayNs   = 50.0,
   parameter real StepNs        = 100.0
 ) (
-  input  logic       clk, rst_n, start, fast,
+  input  logic       clk, rst_n, start, fast, auto,
   input  real        spot, light,
   output logic [4:0] n_i,
-  output logic       valid, busy, error, bright
+  output logic       valid, busy, error, bright,
+  output logic [8:0] expo
 );
 
-  logic       en, rst, sel, smp, az, cmp_clk;
+  logic       en, rst, sel, smp, az, arm, cmp_clk;
   logic [7:0] win_e, win_o;
-  logic       dec, clip;
+  logic       dec, clip, level;
 
   spotloc_ctrl ctrl (
-    .clk, .rst_n, .start, .fast,
-    .win_e, .win_o, .dec, .clip,
-    .en, .rst, .sel, .smp, .az, .cmp_clk,
-    .n_i, .valid, .busy, .error, .bright
+    .clk, .rst_n, .start, .fast, .auto,
+    .win_e, .win_o, .dec, .clip, .level,
+    .en, .rst, .sel, .smp, .az, .arm, .cmp_clk,
+    .n_i, .valid, .busy, .error, .bright, .expo
   );
 
   spotloc_model #(
@@ -49,11 +52,12 @@ module spotloc_macro #(
     .YCeilingEven(YCeilingEven), .YCeilingOdd(YCeilingOdd),
     .TieBand(TieBand), .CmpOffset(CmpOffset),
     .ClipTripEven(ClipTripEven), .ClipTripOdd(ClipTripOdd),
+    .LevelTrip(LevelTrip), .StopDelayNs(StopDelayNs),
     .StepNs(StepNs)
   ) slice (
     .spot, .light,
-    .en, .rst, .sel, .smp, .az, .cmp_clk,
-    .win_e, .win_o, .dec, .clip
+    .en, .rst, .sel, .smp, .az, .arm, .cmp_clk,
+    .win_e, .win_o, .dec, .clip, .level
   );
 
 endmodule

@@ -1,4 +1,4 @@
-// Real-number model of the spot locator slice, from the photodiodes to dec and clip.
+// Real-number model of the spot locator slice, from the photodiodes to dec, clip and level.
 `timescale 1ns / 1ps
 
 module spotloc_model #(
@@ -23,13 +23,15 @@ module spotloc_model #(
   parameter real CmpOffset     = 0.0,      // y_O - y_E above which dec is 1
   parameter real ClipTripEven  = 1.44,     // winner input at which clip rises
   parameter real ClipTripOdd   = 1.44,
-  parameter real StepNs        = 100.0     // update step of the integrating nodes
+  parameter real LevelTrip     = 0.12 * Vdd,  // larger y above Vref at which level rises
+  parameter real StopDelayNs   = 50.0,     // level to the CDS sample held, with arm high
+  parameter real StepNs        = 100.0     // longest update step of the integrating nodes
 ) (
   input  real        spot,     // spot centre in pixels, pixel i at position i
   input  real        light,    // light relative to the nominal spot
-  input  logic       en, rst, sel, smp, az, cmp_clk,
+  input  logic       en, rst, sel, smp, az, arm, cmp_clk,
   output logic [7:0] win_e, win_o,
-  output logic       dec, clip
+  output logic       dec, clip, level
 );
 
   localparam int  Pixels = 16;
@@ -44,12 +46,17 @@ module spotloc_model #(
   real col_ref [Pixels];   // reset sample, taken when az opens
   real col_held [Pixels];  // signal sample, held when smp falls
   real out [Pixels];
+  real rise [Pixels];   // V/ns on each output while the present levels hold
   real top_e, top_o;    // largest input of each group
   real soft_e, soft_o;  // soft maximum of each group
   real y_e, y_o;
 
   real  last_ns, spot_was, light_was;
-  logic rst_was, smp_was, az_was;
+  logic rst_was, sampling_was, az_was;
+  logic sampling;       // CDS sample switch, smp less the level stop
+  logic level_late;     // level at the sample switch, StopDelayNs on
+  real  step_ns;        // to the next update, shortened to land on the level trip
+  event replan;
 
   function automatic real spot_profile(input int pixel, input real centre);
     return $exp(-(pixel - centre) * (pixel - centre) / 2.0);
@@ -78,9 +85,11 @@ module spotloc_model #(
     // CDS
     // A sample that was tracking until now, or starts now, takes the
     // present column level, so a falling az or smp holds its edge's value.
+    // The drivers open the sample switch when level and arm are both high.
+    sampling = smp && !(arm && level_late);
     for (int i = 0; i < Pixels; i++) begin
       if (az_was || az) col_ref[i] = col[i];
-      if (smp_was || smp) col_held[i] = col[i];
+      if (sampling_was || sampling) col_held[i] = col[i];
       if (en !== 1'b1)
         out[i] = 0.0;
       else if (az)
@@ -90,14 +99,23 @@ module spotloc_model #(
       if (out[i] > CdsCeiling) out[i] = CdsCeiling;
     end
 
+    // output slopes
+    for (int i = 0; i < Pixels; i++) begin
+      if (en === 1'b1 && !rst && sel && !az && sampling && pd[i] > 0.0 && col[i] > 0.0 && out[i] < CdsCeiling)
+        rise[i] = CdsGain * FollowerGain * (PdSlew * light * spot_profile(i, spot) + DarkSlew) / 1000.0;
+      else
+        rise[i] = 0.0;
+    end
+
     rst_was = rst;
-    smp_was = smp;
+    sampling_was = sampling;
     az_was = az;
     spot_was = spot;
     light_was = light;
     if (rst) for (int i = 0; i < Pixels; i++) pd[i] = Vdd;
 
     settle_winners();
+    level_cell();
 
     // power-down
     if (en !== 1'b1) begin
@@ -107,7 +125,10 @@ module spotloc_model #(
       win_o = 8'b0;
       clip = 1'b0;
       dec = 1'b0;
+      level = 1'b0;
     end
+
+    -> replan;
   endtask
 
   // WINNER-TAKE-ALLS
@@ -149,6 +170,20 @@ module spotloc_model #(
     return top + Slope * $ln(total);
   endfunction
 
+  // Slope of the soft maximum, the inputs' slopes weighted by their shares.
+  function automatic real soft_rise(input int parity, input real top);
+    real weight, total, slope;
+
+    total = 0.0;
+    slope = 0.0;
+    for (int k = 0; k < 8; k++) begin
+      weight = $exp((out[2 * k + parity] - top) / Slope);
+      total += weight;
+      slope += weight * rise[2 * k + parity];
+    end
+    return slope / total;
+  endfunction
+
   function automatic logic [7:0] hot_lines(input int parity, input real top);
     real weight [8];
     real total;
@@ -163,14 +198,42 @@ module spotloc_model #(
     return lines;
   endfunction
 
+  // LEVEL CELL
+  // level is high while either y is above vref + LevelTrip. Both y rise
+  // steadily through the exposure, so the next update is placed on the
+  // crossing that the present slopes give, and level rises at its own time
+  // rather than on a step. The extra picosecond puts that update past the
+  // crossing after rounding to the time precision.
+  task level_cell();
+    real trip;
+
+    trip = Vref + LevelTrip;
+    level = y_e > trip || y_o > trip;
+    step_ns = StepNs;
+    if (!level) begin
+      step_ns = first_crossing(step_ns, y_e, WtaGainEven * soft_rise(0, top_e), YCeilingEven, trip);
+      step_ns = first_crossing(step_ns, y_o, WtaGainOdd * soft_rise(1, top_o), YCeilingOdd, trip);
+    end
+  endtask
+
+  function automatic real first_crossing(input real step, input real y, input real slope, input real ceiling,
+                                         input real trip);
+    real crossing;
+
+    if (slope <= 0.0 || ceiling <= trip) return step;
+    crossing = (trip - y) / slope + 0.001;
+    return crossing < step ? crossing : step;
+  endfunction
+
   // START
   initial begin
     last_ns = 0.0;
     spot_was = spot;
     light_was = light;
     rst_was = 1'b1;
-    smp_was = 1'b0;
+    sampling_was = 1'b0;
     az_was = 1'b0;
+    level_late = 1'b0;
     dec = 1'b0;
     for (int i = 0; i < Pixels; i++) begin
       pd[i] = Vdd;
@@ -181,12 +244,21 @@ module spotloc_model #(
   end
 
   // EVENTS
-  always @(en or rst or sel or smp or az or spot or light) update();
+  always @(en or rst or sel or smp or az or arm or level_late or spot or light) update();
 
+  // Every update starts the step again, so a crossing that an edge brings
+  // nearer is not left to the step already under way.
   always begin
     wait (en === 1'b1);
-    #(StepNs) update();
+    fork
+      #(step_ns) update();
+      @(replan);
+    join_any
+    disable fork;
   end
+
+  // STOP PATH
+  always @(level) level_late <= #(StopDelayNs) level;
 
   // COMPARATOR AND SR LATCH
   always @(posedge cmp_clk) begin

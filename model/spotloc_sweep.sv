@@ -10,10 +10,11 @@ module spotloc_sweep;
   localparam real Resolution  = 0.001;
   localparam int  FixClocks   = 300;   // a fix takes about 140 clocks from start
 
-  logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast = 1'b0;
+  logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast = 1'b0, auto = 1'b0;
   real        spot = 7.5, light = 1.0;
   logic [4:0] n_i;
   logic       valid, busy, error, bright;
+  logic [8:0] expo;
 
   spotloc_macro #(`SPOTLOC_PARAMETERS) macro (.*);
 

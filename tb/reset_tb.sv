@@ -4,18 +4,20 @@
 module reset_tb;
 
   localparam real ClockPeriod = 100.0;   // 10 MHz
-  localparam int  FixClocks   = 140;     // start to the last clock before the result is registered
+  localparam int  FixLimit    = 600;     // clocks from start, past the longest fix
+  localparam int  LevelClock  = 90;      // clocks from start to level in the auto fix
 
   logic       clk;
-  logic       rst_n, start, fast, dec, clip;
+  logic       rst_n, start, fast, auto, dec, clip, level;
   logic [7:0] win_e, win_o;
-  logic       en, rst, sel, smp, az, cmp_clk;
+  logic       en, rst, sel, smp, az, arm, cmp_clk;
   logic [4:0] n_i;
   logic       valid, busy, error, bright;
+  logic [8:0] expo;
 
   spotloc_ctrl controller (
-    .clk, .rst_n, .start, .fast, .win_e, .win_o, .dec, .clip,
-    .en, .rst, .sel, .smp, .az, .cmp_clk, .n_i, .valid, .busy, .error, .bright
+    .clk, .rst_n, .start, .fast, .auto, .win_e, .win_o, .dec, .clip, .level,
+    .en, .rst, .sel, .smp, .az, .arm, .cmp_clk, .n_i, .valid, .busy, .error, .bright, .expo
   );
 
   // The clock stays unknown until rst_n is asserted, so every register still
@@ -30,26 +32,28 @@ module reset_tb;
   end
 
   // OUTPUT BITS
-  localparam int Bits = 15;
+  localparam int Bits = 25;
 
   function automatic logic [Bits-1:0] outputs();
-    return {en, rst, sel, smp, az, cmp_clk, n_i, valid, busy, error, bright};
+    return {en, rst, sel, smp, az, arm, cmp_clk, n_i, valid, busy, error, bright, expo};
   endfunction
 
   function automatic string bit_name(input int index);
     case (index)
-      14: return "en";
-      13: return "rst";
-      12: return "sel";
-      11: return "smp";
-      10: return "az";
-      9:  return "cmp_clk";
-      3:  return "valid";
-      2:  return "busy";
-      1:  return "error";
-      0:  return "bright";
-      default: return $sformatf("n_i[%0d]", index - 4);
+      24: return "en";
+      23: return "rst";
+      22: return "sel";
+      21: return "smp";
+      20: return "az";
+      19: return "arm";
+      18: return "cmp_clk";
+      12: return "valid";
+      11: return "busy";
+      10: return "error";
+      9:  return "bright";
     endcase
+    if (index > 12) return $sformatf("n_i[%0d]", index - 13);
+    return $sformatf("expo[%0d]", index);
   endfunction
 
   // COUNTING
@@ -82,11 +86,33 @@ module reset_tb;
     end
   endtask
 
-  // PHASES
-  logic decided = 1'b0;
+  // ONE FIX ON UNKNOWN LINES
+  // Sampled up to the clock that registers the result, which takes in the
+  // unknown lines. In auto mode level is driven and rises at level_at.
+  task automatic fix_phase(input string phase, input bit auto_mode, input int level_at);
+    bit decided = 1'b0;
 
+    fast = 1'b0;
+    auto = auto_mode;
+    if (auto_mode) level = 1'b0;
+    start = 1'b1;
+    begin_phase();
+    for (int k = 1; k <= FixLimit; k++) begin
+      @(negedge clk);
+      if (k == 2) start = 1'b0;
+      if (k == level_at) level = 1'b1;
+      if (decided && cmp_clk !== 1'b1) break;
+      if (cmp_clk === 1'b1) decided = 1'b1;
+      sample();
+    end
+    if (!decided)
+      $fatal(1, "the fix on unknown lines never reached its decision, so its phase proves nothing");
+    end_phase(phase);
+  endtask
+
+  // PHASES
   initial begin
-    {rst_n, start, fast, dec, clip, win_e, win_o} = 'x;
+    {rst_n, start, fast, auto, dec, clip, level, win_e, win_o} = 'x;
 
     // unknown state
     #(ClockPeriod);
@@ -118,19 +144,8 @@ module reset_tb;
     end
     end_phase("rst_n released, start low, others unknown");
 
-    // one fix on unknown winner lines, dec and clip, up to the clock that registers them
-    fast = 1'b0;
-    start = 1'b1;
-    begin_phase();
-    for (int k = 1; k <= FixClocks; k++) begin
-      @(negedge clk);
-      if (k == 2) start = 1'b0;
-      if (cmp_clk === 1'b1) decided = 1'b1;
-      sample();
-    end
-    if (!decided)
-      $fatal(1, "the fix on unknown lines never reached its decision, so its phase proves nothing");
-    end_phase("fix with unknown lines, before the result");
+    // fixed mode, in which level may stay unknown
+    fix_phase("fix with unknown lines and level, before the result", 1'b0, 0);
 
     // the result takes in the unknown inputs, and a second reset must clear it
     repeat (5) @(negedge clk);
@@ -141,6 +156,21 @@ module reset_tb;
     #1 begin_phase();
     sample();
     end_phase("rst_n asserted after a result from unknown lines");
+    repeat (2) @(negedge clk);
+
+    // auto mode, level known
+    #(ClockPeriod / 5) rst_n = 1'b1;
+    start = 1'b0;
+    repeat (5) @(negedge clk);
+    fix_phase("auto fix with unknown lines, before the result", 1'b1, LevelClock);
+    repeat (5) @(negedge clk);
+    begin_phase();
+    sample();
+    end_phase("result of the auto fix from unknown lines", 1'b0);
+    #(ClockPeriod / 4) rst_n = 1'b0;
+    #1 begin_phase();
+    sample();
+    end_phase("rst_n asserted after the auto fix");
     repeat (2) @(negedge clk);
 
     $display("unknown_outputs = %0d", unknown_outputs);

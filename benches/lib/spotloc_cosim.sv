@@ -2,33 +2,37 @@
 `timescale 1ns / 1ps
 
 module spotloc_cosim (
-  input  logic [21:0] din,   // clk reset start fast win_e[7:0] win_o[7:0] dec clip
-  output logic [14:0] dout   // en rst sel smp az cmp_clk n_i[4:0] valid busy error bright
+  input  logic [23:0] din,   // clk reset start fast auto win_e[7:0] win_o[7:0] dec clip level
+  output logic [24:0] dout   // en rst sel smp az arm cmp_clk n_i[4:0] valid busy error bright expo[8:0]
 );
 
-  logic [14:0] lines;
+  logic [24:0] lines;
   logic        start_up;
 
   spotloc_ctrl ctrl (
-    .clk    (din[21]),
-    .rst_n  (~din[20]),
-    .start  (din[19]),
-    .fast   (din[18]),
-    .win_e  (din[17:10]),
-    .win_o  (din[9:2]),
-    .dec    (din[1]),
-    .clip   (din[0]),
-    .en     (lines[14]),
-    .rst    (lines[13]),
-    .sel    (lines[12]),
-    .smp    (lines[11]),
-    .az     (lines[10]),
-    .cmp_clk(lines[9]),
-    .n_i    (lines[8:4]),
-    .valid  (lines[3]),
-    .busy   (lines[2]),
-    .error  (lines[1]),
-    .bright (lines[0])
+    .clk    (din[23]),
+    .rst_n  (~din[22]),
+    .start  (din[21]),
+    .fast   (din[20]),
+    .auto   (din[19]),
+    .win_e  (din[18:11]),
+    .win_o  (din[10:3]),
+    .dec    (din[2]),
+    .clip   (din[1]),
+    .level  (din[0]),
+    .en     (lines[24]),
+    .rst    (lines[23]),
+    .sel    (lines[22]),
+    .smp    (lines[21]),
+    .az     (lines[20]),
+    .arm    (lines[19]),
+    .cmp_clk(lines[18]),
+    .n_i    (lines[17:13]),
+    .valid  (lines[12]),
+    .busy   (lines[11]),
+    .error  (lines[10]),
+    .bright (lines[9]),
+    .expo   (lines[8:0])
   );
 
   // OUTPUT START

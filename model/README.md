@@ -1,6 +1,6 @@
 # Real-number model of the slice
 
-`spotloc_model.sv` follows the signal of the slice from the photodiodes to dec and clip, driven by the same control lines as the transistors. `spotloc_macro.sv` joins it to the controller (`rtl/spotloc_ctrl.sv`, unchanged), and is the view in which an integrator simulates the macro. Both compile with Icarus Verilog 13 (`iverilog -g2012`). The model is event-driven. Every node is brought up to date on each edge of a control line, on a change of spot or light, on each comparator clock, and every 100 ns while en is high.
+`spotloc_model.sv` follows the signal of the slice from the photodiodes to dec, clip and level, driven by the same control lines as the transistors. `spotloc_macro.sv` joins it to the controller (`rtl/spotloc_ctrl.sv`, unchanged), and is the view in which an integrator simulates the macro. Both compile with Icarus Verilog 13 (`iverilog -g2012`). The model is event-driven. Every node is brought up to date on each edge of a control line, on a change of spot or light, on each comparator clock, and at least every 100 ns while en is high. While level is low, the step is cut short at the moment when the larger y reaches the level trip at its present slope, so level rises at its own time and not at the next step.
 
 ## Equations
 
@@ -31,6 +31,16 @@ A line is hot when its cell carries more than a third of the group's cell curren
 
 On each rising edge of cmp_clk the comparator sets dec to 1 when y_O - y_E exceeds CmpOffset, and to 0 otherwise. The SR latch holds dec between clocks. The flag cell watches y, so clip is high while either group's m is above that group's ClipTrip. With en low, every output is low and dec is cleared.
 
+The level cell watches y as well:
+
+    level = max(y_E, y_O) > vref + LevelTrip
+
+In auto mode the drivers open the CDS sample switch as soon as level and arm are both high. The model takes level at the switch StopDelayNs late, which stands for the level cell's output gate and the gates of the drivers, so the switch that holds the signal sample is
+
+    smp_eff(t) = smp(t) and not (arm(t) and level(t - StopDelayNs))
+
+and the signal sample follows the column until smp_eff falls. In the fixed mode arm stays low and smp alone ends the exposure. During the exposure each output rises at CdsGain · FollowerGain · (PdSlew · light · g_i + DarkSlew), and y at the soft maximum's weighted sum of those slopes times WtaGain, which is the slope the step uses to find the trip.
+
 ## Parameters
 
 The defaults are the architecture's design values at tt. The model bench replaces every one with figures from block runs at its own corner.
@@ -52,7 +62,9 @@ The defaults are the architecture's design values at tt. The model bench replace
 | TieBand | 0.025 | V | core run, runner-up ramped up to its winner until its line rises, the wider group; sets s |
 | CmpOffset | 0 | V | comparator run, trip of y_O - y_E |
 | ClipTripEven, ClipTripOdd | 1.44 | V | clip run, winner input at which clip rises |
-| StepNs | 100 | ns | update step while en is high |
+| LevelTrip | 0.12 · Vdd | V | set from the level run |
+| StopDelayNs | 50 | ns | set from the level run |
+| StepNs | 100 | ns | longest update step while en is high |
 
 ## Block runs
 
@@ -102,4 +114,5 @@ Other benches import `bench.py`: `extract(folder)` runs the block decks at the c
 - The CDS transfer is a straight line through the dark and peak channels. It misses the 0.32 and 0.88 channels by 1.0 to 1.6 mV, and the knee into the ceiling is not modelled.
 - At ff_hot the CDS output falls as the light rises above about three times. It reads 1.767 V at three times and 62 mV less at ten times (cds_fall_mv), while at tt and ss_cold the ten times channel reads highest. The model holds every output above CdsCeiling at that ceiling, so the bright pixels of a group tie, where on transistors the less bright pixels at the edge of the spot lead. The ceiling lies above the flag's trip at all three corners, so in the model, as on transistors, such a fix ends in error with bright set.
 - The comparator has an offset and nothing else: no noise, no kickback and no metastable decisions.
+- The level cell is a threshold on y with no offset, hysteresis or kickback, and the stop path is a fixed delay. The step finds the trip from y's slope at the last update, and y curves upwards while the outputs leave the autozero level, where the soft maximum still carries the lift of eight equal inputs. Level can therefore rise late by up to 1.4 mV of y, under 2 ns at 30 times the light, over positions 1.0 to 14.0 and 0.3 to 30 times the light.
 - Nothing draws mismatch, and the bias is taken as settled from the moment en rises.
