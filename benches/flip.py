@@ -29,7 +29,7 @@ def fix_deck(spot, folder):
         f"Flip search fix at spot {spot:.5f}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".param spot={spot:.5f} gain=1 fast=0",
+        f".param spot={spot:.5f} gain=1 fast=0 auto=0",
         f".include {ROOT}/spice/slice.spice",
         f".include {ROOT}/benches/lib/photodiode.spice",
         ".control",

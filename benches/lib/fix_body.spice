@@ -22,10 +22,10 @@ xpd15 pd15 0 photodiode pixel=15 spot={spot} gain={gain}
 
 * SLICE
 xslice vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip slice
++ dec clip level slice
 
 * CONTROLLER
 * clock, reset and start from the host, through bridges
@@ -33,7 +33,8 @@ vclk clk_host 0 pulse(0 {vdd} 50n 2n 2n 48n 100n)
 vrst reset_host 0 pwl(0 0 20n 0 22n {vdd} 0.2u {vdd} 0.202u 0)
 vstart start_host 0 pwl(0 0 0.3u 0 0.302u {vdd} 0.5u {vdd} 0.502u 0)
 vfast fast_host 0 {fast*vdd}
-ahost [clk_host reset_host start_host fast_host] [clk_d reset_d start_d fast_d] sense
+vauto auto_host 0 {auto*vdd}
+ahost [clk_host reset_host start_host fast_host auto_host] [clk_d reset_d start_d fast_d auto_d] sense
 * controller inputs: about 10 fF of wire and gate on each line
 xload_e0 win_e0 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_e1 win_e1 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
@@ -53,20 +54,22 @@ xload_o6 win_o6 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_o7 win_o7 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_dec dec 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xload_clip clip 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xload_level level 0 sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 asense [win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
-+ win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec clip] [we0_d we1_d we2_d we3_d we4_d we5_d we6_d we7_d
-+ wo0_d wo1_d wo2_d wo3_d wo4_d wo5_d wo6_d wo7_d dec_d clip_d] sense
++ win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7 dec clip level] [we0_d we1_d we2_d we3_d we4_d we5_d we6_d we7_d
++ wo0_d wo1_d wo2_d wo3_d wo4_d wo5_d wo6_d wo7_d dec_d clip_d level_d] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
 
-actrl [clk_d reset_d start_d fast_d we7_d we6_d we5_d we4_d we3_d we2_d we1_d we0_d
-+ wo7_d wo6_d wo5_d wo4_d wo3_d wo2_d wo1_d wo0_d dec_d clip_d]
-+ [en_d rst_d sel_d smp_d az_d cmp_clk_d n4_d n3_d n2_d n1_d n0_d valid_d busy_d error_d bright_d] controller
+actrl [clk_d reset_d start_d fast_d auto_d we7_d we6_d we5_d we4_d we3_d we2_d we1_d we0_d
++ wo7_d wo6_d wo5_d wo4_d wo3_d wo2_d wo1_d wo0_d dec_d clip_d level_d]
++ [en_d rst_d sel_d smp_d az_d arm_d cmp_clk_d n4_d n3_d n2_d n1_d n0_d valid_d busy_d error_d bright_d
++ e8_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d e0_d] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/spotloc_cosim.vvp"]
 
 * controller lines to the slice's drivers: 2 ns edges through 1 kOhm
 * Until the controller's reset reaches the bridges their outputs are unknown;
 * they then hold the sleep levels, so the slice starts asleep.
-adrive_low [en_d sel_d smp_d az_d cmp_clk_d] [en_o sel_o smp_o az_o cmp_clk_o] drive_low
+adrive_low [en_d sel_d smp_d az_d arm_d cmp_clk_d] [en_o sel_o smp_o az_o arm_o cmp_clk_o] drive_low
 adrive_high [rst_d] [rst_o] drive_high
 .model drive_low dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
 .model drive_high dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} t_rise=2n t_fall=2n)
@@ -75,10 +78,12 @@ rrst rst_o rst 1k
 rsel sel_o sel 1k
 rsmp smp_o smp 1k
 raz az_o az 1k
+rarm arm_o arm 1k
 rcmp_clk cmp_clk_o cmp_clk 1k
 
 * result lines, read only by the measures
 aresult [n4_d n3_d n2_d n1_d n0_d valid_d error_d bright_d] [n4 n3 n2 n1 n0 valid error bright] drive_low
+aexpo [e8_d e7_d e6_d e5_d e4_d e3_d e2_d e1_d e0_d] [expo8 expo7 expo6 expo5 expo4 expo3 expo2 expo1 expo0] drive_low
 rn4 n4 0 1meg
 rn3 n3 0 1meg
 rn2 n2 0 1meg
@@ -87,6 +92,18 @@ rn0 n0 0 1meg
 rvalid valid 0 1meg
 rerror error 0 1meg
 rbright bright 0 1meg
+rexpo8 expo8 0 1meg
+rexpo7 expo7 0 1meg
+rexpo6 expo6 0 1meg
+rexpo5 expo5 0 1meg
+rexpo4 expo4 0 1meg
+rexpo3 expo3 0 1meg
+rexpo2 expo2 0 1meg
+rexpo1 expo1 0 1meg
+rexpo0 expo0 0 1meg
+* valid through 100 ns, to end the run once the result lines have settled
+rvalid_late valid valid_late 100k
+cvalid_late valid_late 0 1p
 
 * PIXELS HELD IN RESET
 * The bridges give 0 V at the operating point, so the reset line is low there
@@ -95,37 +112,53 @@ rbright bright 0 1meg
 .ic v(pd0)={vdd} v(pd1)={vdd} v(pd2)={vdd} v(pd3)={vdd} v(pd4)={vdd} v(pd5)={vdd} v(pd6)={vdd} v(pd7)={vdd} v(pd8)={vdd} v(pd9)={vdd} v(pd10)={vdd} v(pd11)={vdd} v(pd12)={vdd} v(pd13)={vdd} v(pd14)={vdd} v(pd15)={vdd}
 
 * RUN
-* 15 us holds one fix. A 10 ns largest step is enough for the 44 mV or more
-* that the comparator sees at these positions; 15 mV decisions are the decide
-* bench's, which steps at 0.5 ns.
+* The run stops about 80 ns after valid rises. 48 us holds the longest fix,
+* an automatic exposure that reaches its 400-clock limit. A 10 ns largest step
+* is enough for the 44 mV or more that the comparator sees at these positions;
+* 15 mV decisions are the decide bench's, which steps at 0.5 ns.
 .control
-save vdd en valid error bright n0 n1 n2 n3 n4 spot_value i(vsupply)
+save vdd en valid valid_late error bright n0 n1 n2 n3 n4 spot_value i(vsupply)
+save expo0 expo1 expo2 expo3 expo4 expo5 expo6 expo7 expo8
 save win_e0 win_o0 win_e1 win_o1 win_e2 win_o2 win_e3 win_o3 win_e4 win_o4 win_e5 win_o5 win_e6 win_o6 win_e7 win_o7 xslice.y_e xslice.y_o xslice.col0 xslice.out0 xslice.out1 xslice.out2 xslice.out3 xslice.out4 xslice.out5 xslice.out6 xslice.out7 xslice.out8 xslice.out9 xslice.out10 xslice.out11 xslice.out12 xslice.out13 xslice.out14 xslice.out15
-tran 1n 15u 0 10n
+stop when v(valid_late) > 0.9
+tran 1n 48u 0 10n
 meas tran t_en when v(en)=0.9 rise=1
 meas tran t_valid when v(valid)=0.9 rise=1
 meas tran charge integ i(vsupply) from=$&t_en to=$&t_valid
 meas tran supply avg v(vdd) from=$&t_en to=$&t_valid
 meas tran spot find v(spot_value) at=1u
-meas tran bit0 find v(n0) at=14.9u
-meas tran bit1 find v(n1) at=14.9u
-meas tran bit2 find v(n2) at=14.9u
-meas tran bit3 find v(n3) at=14.9u
-meas tran bit4 find v(n4) at=14.9u
-meas tran flag find v(error) at=14.9u
-meas tran clipped find v(bright) at=14.9u
+let t_read = t_valid + 50n
+meas tran bit0 find v(n0) at=$&t_read
+meas tran bit1 find v(n1) at=$&t_read
+meas tran bit2 find v(n2) at=$&t_read
+meas tran bit3 find v(n3) at=$&t_read
+meas tran bit4 find v(n4) at=$&t_read
+meas tran flag find v(error) at=$&t_read
+meas tran clipped find v(bright) at=$&t_read
+meas tran expo_bit0 find v(expo0) at=$&t_read
+meas tran expo_bit1 find v(expo1) at=$&t_read
+meas tran expo_bit2 find v(expo2) at=$&t_read
+meas tran expo_bit3 find v(expo3) at=$&t_read
+meas tran expo_bit4 find v(expo4) at=$&t_read
+meas tran expo_bit5 find v(expo5) at=$&t_read
+meas tran expo_bit6 find v(expo6) at=$&t_read
+meas tran expo_bit7 find v(expo7) at=$&t_read
+meas tran expo_bit8 find v(expo8) at=$&t_read
 let half = supply / 2
 let n_code = (bit0 gt half) + 2 * (bit1 gt half) + 4 * (bit2 gt half) + 8 * (bit3 gt half) + 16 * (bit4 gt half)
+let expo_low = (expo_bit0 gt half) + 2 * (expo_bit1 gt half) + 4 * (expo_bit2 gt half) + 8 * (expo_bit3 gt half)
+let expo_high = 16 * (expo_bit4 gt half) + 32 * (expo_bit5 gt half) + 64 * (expo_bit6 gt half) + 128 * (expo_bit7 gt half)
+let expo = expo_low + expo_high + 256 * (expo_bit8 gt half)
 let ideal_bin = floor(2 * spot)
-* a code read before valid rose is no result
-let late = t_valid gt 14.8e-6
-let bin_error = abs(n_code - ideal_bin) + 32 * late
+let bin_error = abs(n_code - ideal_bin)
 let error_flag = flag gt half
-let silent_miss = (bin_error gt 1) * (1 - error_flag)
 let bright_flag = clipped gt half
+let silent_miss = (bin_error gt 1) * (1 - error_flag)
+* off the ideal bin without both error and bright
+let bright_miss = (bin_error gt 0) * (1 - error_flag * bright_flag)
 let t_fix_us = (t_valid - t_en) * 1e6
 let p_active_mw = -charge * supply / (t_valid - t_en) * 1e3
-print n_code ideal_bin error_flag bright_flag bin_error silent_miss t_fix_us p_active_mw
+print n_code ideal_bin error_flag bright_flag bin_error silent_miss bright_miss expo t_fix_us p_active_mw
 
 * LEVELS AT THE END OF HOLD AND OF RESET
 * the winner-take-alls have settled 0.35 us before valid; reset ends 2.5 us after en

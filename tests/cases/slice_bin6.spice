@@ -2,10 +2,10 @@
 .include slice_levels.spice
 
 .subckt slice vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip
++ dec clip level
 
 re0 win_e0 vss 10k
 re1 win_e1 vss 10k
@@ -29,4 +29,5 @@ rclip clip vss 10k
 xlevels vss y_e y_o col0 stand_in_levels
 xouts vss out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15 outs_peak12
 rload vdd vss 18k
+rlevel level vss 10k
 .ends slice

@@ -3,10 +3,10 @@
 .include slice_levels.spice
 
 .subckt slice vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip
++ dec clip level
 
 vvref vref vss 0.9
 vout0 out0 vss 0.9
@@ -45,6 +45,7 @@ rdec dec vss 10k
 rclip clip vss 10k
 vcol0 col0 vss 1.0
 xpixel0 vss stand_in_select
+rlevel level vss 10k
 .ends slice
 
 .subckt stand_in_select vss
