@@ -1,4 +1,4 @@
-CELLS := pixel cds wta8 strongarm clip bias drivers
+CELLS := pixel cds wta8 strongarm clip level bias drivers
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK_ROOT ?= /opt/pdk
@@ -42,7 +42,7 @@ SPOT ?= 3.7
 JOBS ?= $(shell nproc)
 PYTHON ?= /usr/bin/python3
 
-.PHONY: fix measures model_tests signoff crossings noise plots test clean
+.PHONY: fix measures model_tests signoff crossings light noise plots test clean
 fix: netlist rtl layout
 	signoff sim signoff/spotloc.toml fix --corner tt --at spot=$(SPOT)
 
@@ -72,6 +72,20 @@ crossings: netlist rtl layout
 	  decide fpn wake stab sleep clip --corner $(CROSSINGS) --samples 5 | tee build/crossings/blocks.log
 	signoff sim -j $(JOBS) --out build/crossings/fix crossings/crossings.toml \
 	  fix --corner $(CROSSINGS) --at spot=7.3,7.8 --samples 0 | tee build/crossings/fix.log
+
+# LIGHT SWEEP
+# Outside CI. Both modes from 0.03 to 300 times the nominal light at four
+# positions (n_C even and odd, delta 0 and 1) and the three corners, with the
+# core extracted. doc/light.rst records build/light/table.rst.
+LIGHTS := 0.03,0.1,0.3,1,3,10,30,100,300
+
+light: netlist rtl layout
+	@rm -rf build/light
+	@mkdir -p build/light
+	signoff sim -j $(JOBS) --out build/light/runs signoff/spotloc.toml fix --corner tt,ss_cold,ff_hot \
+	  --samples 0 --at auto=0,1 --at gain=$(LIGHTS) --at spot=4.2,5.3,6.8,7.8 >build/light/fix.log 2>&1 || true
+	$(PYTHON) doc/light_table.py >build/light/table.rst
+	@cat build/light/table.rst
 
 # NOISE AND PLOTS
 # Outside CI. The noise estimate runs on the schematic core, whose devices keep

@@ -6,6 +6,9 @@ Each note gives a failure met while the slice was designed, its cause and the fi
 Pixel and CDS
 -------------
 
+CDS loop margin against the real winner-take-all input
+   The stab bench loaded the CDS with a copy of the winner-take-all input device whose source sat on an ideal source, and gave 85 to 87 degrees. With the CDS driving the real core, whose input device's source is the winner-take-all's tail inside its own output loop, and with vbn and vref from the bias cell, the lit amplify phase fell to 61.7 degrees at tt and 60.1 degrees at ff_hot, against 60. A 60 fF MIM capacitor (C_COMP, 5.5 x 5.5 um) on each CDS output slows the loop below the winner-take-all's 17 to 20 MHz, and the margin is now 68 to 72 degrees.
+
 Standard-Vt autozero switches
    Minimum standard-Vt transmission gates at vref = 0.81 V are nearly off at ss_cold (about 1.75 MOhm). With the 250 fF on the inverting input this put a slow pole inside the autozero loop, so the phase margin fell to 33 degrees and the reset feedthrough had not settled when az opened (3.9 mV of offset left). The autozero switches are now lvt transmission gates of 1.5/0.15 and 1.5/0.35, about 10 kOhm, and the margin is at least 83 degrees at every corner.
 
@@ -95,6 +98,9 @@ Codes two bins off under strong light
 
 Replica in another model bin
    The first flag design used a W=1 replica of the W=4 diode load. The kit's models put the two widths in different bins, with thresholds 35 mV apart, so the replica sat about 30 mV above the winner's A node and a lone clipped winner never tripped the flag (found by reading the model cards, before the cell was built). The replica is now the same device as M_B on four unit sinks.
+
+Flag after y stopped passing the difference
+   The flag rose with about 45 mV left on the winner's input device. With one winner ramped and the other group's winner 50 mV below it, y_e - y_o had lost 5.9 mV of the 48 mV at tt and 12.1 mV at ff_hot by then, so near the flag delta was decided by a quarter less signal than the light gave. The flag comparator's pair is now 4:1 (M_CT W=32 against M_CR W=8), which trips with about 70 mV left, and the loss is at most 4.4 mV over 20 samples at every corner. With the nominal devices the flag now rises 0.364 V above vref at ss_cold (0.394 V before), so the light at which the fixed mode ends in bright moves down by about 8 %.
 
 Flag comparator's low level
    A five-transistor comparator's output only falls to its own tail node, up to 0.67 V at ff_hot, where a minimum nfet inverter conducts. A pfet stage on a unit sink now restores rail levels before the NAND of the two groups.
