@@ -69,7 +69,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: netlist rtl layout
 	@mkdir -p build/crossings
 	signoff sim -j $(JOBS) --out build/crossings/blocks crossings/crossings.toml \
-	  decide fpn wake stab sleep clip --corner $(CROSSINGS) --samples 5 | tee build/crossings/blocks.log
+	  decide fpn wake stab sleep clip level --corner $(CROSSINGS) --samples 5 | tee build/crossings/blocks.log
 	signoff sim -j $(JOBS) --out build/crossings/fix crossings/crossings.toml \
 	  fix --corner $(CROSSINGS) --at spot=7.3,7.8 --samples 0 | tee build/crossings/fix.log
 

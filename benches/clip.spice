@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 * The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
 ven en 0 {vdd}
 ven_b en_b 0 0
-xbias vdd 0 en en_b vbn vref_bias bias
+xbias vdd 0 en en_b vbn vref_bias vlevel bias
 vclk cmp_clk 0 0
 
 * INPUTS
@@ -82,15 +82,18 @@ meas tran lead_odd_quiet find lead_odd at=$&t_quiet_o
 meas tran lead_even_trip find lead_even at=$&t_trip_even
 meas tran lead_odd_trip find lead_odd at=$&t_trip_odd
 
+* A flag already high at vref + 0.25 V sends every figure out of its row,
+* one way or the other, since ngspice divides by zero without an error.
 let quiet_both = (quiet_even lt half) * (quiet_odd lt half)
-let vds_even_mv = 1000 * vds_even / quiet_both
-let vds_odd_mv = 1000 * vds_odd / quiet_both
+let noisy = 1e6 * (1 - quiet_both)
+let vds_even_mv = 1000 * vds_even - noisy
+let vds_odd_mv = 1000 * vds_odd - noisy
 let clip_vds_mv = vds_even_mv
 if vds_odd_mv lt vds_even_mv
   let clip_vds_mv = vds_odd_mv
 end
-let loss_even_mv = 1000 * (lead_even_quiet - lead_even_trip) / quiet_both
-let loss_odd_mv = 1000 * (lead_odd_quiet - lead_odd_trip) / quiet_both
+let loss_even_mv = 1000 * (lead_even_quiet - lead_even_trip) + noisy
+let loss_odd_mv = 1000 * (lead_odd_quiet - lead_odd_trip) + noisy
 let tracking_loss_mv = loss_even_mv
 if loss_odd_mv gt loss_even_mv
   let tracking_loss_mv = loss_odd_mv

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
 ven en 0 {vdd}
 ven_b en_b 0 0
-xbias vdd 0 en en_b vbn vref_bias bias
+xbias vdd 0 en en_b vbn vref_bias vlevel bias
 vclk cmp_clk 0 0
 
 * INPUTS

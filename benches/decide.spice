@@ -10,7 +10,7 @@ vdd vdd 0 {vdd}
 * The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
 ven en 0 {vdd}
 ven_b en_b 0 0
-xbias vdd 0 en en_b vbn vref_bias bias
+xbias vdd 0 en en_b vbn vref_bias vlevel bias
 vclk clk_source 0 pwl 0 0 1.05u 0 1.053u {vdd} 1.25u {vdd} 1.253u 0 2.35u 0 2.353u {vdd} 2.55u {vdd} 2.553u 0
 rclk clk_source cmp_clk 1k
 

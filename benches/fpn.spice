@@ -28,10 +28,10 @@ xpd15 pd15 0 photodiode pixel=15 spot=15
 
 * SLICE
 xslice vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip slice
++ dec clip level slice
 
 * RESET LEAKAGE
 * two pixels held in exposure with pd forced 0.1 V and 0.4 V below vdd;
@@ -50,12 +50,14 @@ vsel sel_s 0 pwl(0 0 0.5u 0 0.502u {vdd})
 vsmp smp_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 13.0u {vdd} 13.002u 0)
 vaz az_s 0 pwl(0 0 0.5u 0 0.502u {vdd} 3.2u {vdd} 3.202u 0)
 vclk clk_s 0 0
+varm arm_s 0 0
 ren en_s en 1k
 rrst rst_s rst 1k
 rsel sel_s sel 1k
 rsmp smp_s smp 1k
 raz az_s az 1k
 rclk clk_s cmp_clk 1k
+rarm arm_s arm 1k
 
 
 * RUN

@@ -5,7 +5,7 @@ Temporal noise of one readout path, from .noise in each phase that ends in a sam
 * SUPPLY, BIAS AND PHASE LEVELS
 vdd vdd 0 {vdd}
 venable en 0 {vdd}
-xbias vdd 0 en en_b vbn vref bias
+xbias vdd 0 en en_b vbn vref vlevel bias
 vpd pd 0 dc {vdd} ac 1
 vrst rst_b 0 {vdd}
 vsel sel 0 {vdd}

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 * The slice's own bias cell sets vbn, so the tails follow its reference current at each corner
 ven en 0 {vdd}
 ven_b en_b 0 0
-xbias vdd 0 en en_b vbn vref_bias bias
+xbias vdd 0 en en_b vbn vref_bias vlevel bias
 * 10 MHz with 2 ns edges, first rising edge at 0.95 us
 vclk clk_source 0 pulse(0 {vdd} 0.95u 2n 2n 48n 100n)
 rclk clk_source cmp_clk 1k

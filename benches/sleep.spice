@@ -34,11 +34,12 @@ rsel 0 sel 1k
 rsmp 0 smp 1k
 raz 0 az 1k
 rclk 0 cmp_clk 1k
+rarm 0 arm 1k
 xslice vdd 0 pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip slice
++ dec clip level slice
 
 * ONE OF EACH BLOCK, EACH ON ITS OWN SUPPLY
 * for the breakdown by block; inputs at their sleep levels
@@ -57,22 +58,25 @@ xcore vdd_core 0 0 vdd_core 0
 + dec_alone core
 vclip vdd_clip 0 {vdd}
 xclip vdd_clip 0 0 vdd_clip 0 0 clip_alone clip
+vlevel vdd_level 0 {vdd}
+xlevel vdd_level 0 0 vdd_level 0 0 0 level_alone level
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias 0 0 vdd_bias vbn_alone vref_alone bias
+xbias vdd_bias 0 0 vdd_bias vbn_alone vref_alone vlevel_alone bias
 vdrivers vdd_drivers 0 {vdd}
-xdrivers vdd_drivers 0 0 vdd_drivers 0 0 0 0
+xdrivers vdd_drivers 0 0 vdd_drivers 0 0 0 0 0 0
 + en_alone en_b_alone rst_b_alone sel_alone smp_alone smp_b_alone az_alone az_b_alone clk_alone drivers
 
 * RUN
 * 20 us lets every node leave its initial state; the last 10 us are averaged
 .control
-save i(vsupply) i(vpixel) i(vcds) i(vcore) i(vclip) i(vbias) i(vdrivers)
+save i(vsupply) i(vpixel) i(vcds) i(vcore) i(vclip) i(vlevel) i(vbias) i(vdrivers)
 tran 10n 20u 0 50n
 meas tran total avg i(vsupply) from=10u to=20u
 meas tran pixel avg i(vpixel) from=10u to=20u
 meas tran cds avg i(vcds) from=10u to=20u
 meas tran core avg i(vcore) from=10u to=20u
 meas tran clip avg i(vclip) from=10u to=20u
+meas tran level avg i(vlevel) from=10u to=20u
 meas tran bias avg i(vbias) from=10u to=20u
 meas tran drivers avg i(vdrivers) from=10u to=20u
 let i_sleep_ua = -total * 1e6
@@ -80,7 +84,8 @@ let pixels_ua = -16 * pixel * 1e6
 let cds_ua = -16 * cds * 1e6
 let core_ua = -core * 1e6
 let clip_ua = -clip * 1e6
+let level_ua = -level * 1e6
 let bias_ua = -bias * 1e6
 let drivers_ua = -drivers * 1e6
-print i_sleep_ua pixels_ua cds_ua core_ua clip_ua bias_ua drivers_ua
+print i_sleep_ua pixels_ua cds_ua core_ua clip_ua level_ua bias_ua drivers_ua
 .endc

@@ -8,7 +8,7 @@ Loop stability of the CDS stage and the winner-take-all output
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 ven_b en_b 0 0
-xbias vdd 0 en en_b vbn vref bias
+xbias vdd 0 en en_b vbn vref vlevel bias
 vpd pd 0 dc {vdd} ac 0
 vrst rst_b 0 {vdd}
 vsel sel 0 {vdd}

@@ -41,13 +41,27 @@ CMP_SPAN_V = 0.05       # y_O - y_E ramp, centred on zero
 CMP_RATE = 1e4          # V/s, so a 10 MHz clock resolves 1 mV
 CLIP_RATE = 1e5
 
+# LEVEL RUN
+# A spot on pixel 8 with arm raised one clock after az opens, as the
+# controller raises it in auto mode. The columns are sampled every 10 ns over
+# the 200 ns before level rises, where the model's y crosses the trip.
+LEVEL_SPOT = 8.0
+TRIP_LIGHT, STOP_LIGHT = 1.0, 30.0
+ARM_US = AZ_END_US + 0.1
+LOOKBACK_NS = 10
+LOOKBACKS = 20
+
+# AUTO SWEEP
+AUTO_LIGHTS = [0.1, 0.3, 1.0, 3.0, 10.0, 30.0]
+
 MODEL_NAMES = {
     "vdd": "Vdd", "pd_slew": "PdSlew", "dark_slew": "DarkSlew", "col_reset": "ColReset",
     "follower_gain": "FollowerGain", "vref": "Vref", "cds_gain": "CdsGain", "cds_offset": "CdsOffset",
     "cds_ceiling": "CdsCeiling", "wta_gain_even": "WtaGainEven", "wta_offset_even": "WtaOffsetEven",
     "wta_gain_odd": "WtaGainOdd", "wta_offset_odd": "WtaOffsetOdd", "y_ceiling_even": "YCeilingEven",
     "y_ceiling_odd": "YCeilingOdd", "tie_band": "TieBand", "cmp_offset": "CmpOffset",
-    "clip_trip_even": "ClipTripEven", "clip_trip_odd": "ClipTripOdd",
+    "clip_trip_even": "ClipTripEven", "clip_trip_odd": "ClipTripOdd", "level_trip": "LevelTrip",
+    "stop_delay": "StopDelayNs",
 }
 
 
@@ -82,7 +96,7 @@ def cds_level(parameters, light):
 
 # SPICE DECKS
 
-def supply_and_control(en, rst, sel, smp, az, clock):
+def supply_and_control(en, rst, sel, smp, az, clock, arm="0", level="0"):
     return f"""
 * SUPPLY
 vsupply vdd 0 {{vdd}}
@@ -95,14 +109,17 @@ vsel sel_s 0 {sel}
 vsmp smp_s 0 {smp}
 vaz az_s 0 {az}
 vclk clk_s 0 {clock}
+varm arm_s 0 {arm}
 ren en_s en 1k
 rrst rst_s rst 1k
 rsel sel_s sel 1k
 rsmp smp_s smp 1k
 raz az_s az 1k
 rclk clk_s cmp_clk 1k
-xdrivers vdd 0 en rst sel smp az cmp_clk en_int en_b rst_b sel_int smp_int smp_b az_int az_b cmp_clk_int drivers
-xbias vdd 0 en_int en_b vbn vref bias
+rarm arm_s arm 1k
+xdrivers vdd 0 en rst sel smp az cmp_clk arm {level}
++ en_int en_b rst_b sel_int smp_int smp_b az_int az_b cmp_clk_int drivers
+xbias vdd 0 en_int en_b vbn vref vlevel bias
 """
 
 
@@ -163,6 +180,75 @@ save vref {saved}
 tran 2n {HOLD_US + 0.1}u 0 10n
 {chr(10).join(measures)}
 print {' '.join(names)}
+.endc
+.end
+""", names
+
+
+def level_deck(header, netlist, vdd, light, lookbacks, photodiode=PHOTODIODE):
+    """A fix in auto mode up to the stop: every pixel and CDS stage, the core, clip and level on y, arm high."""
+    control = supply_and_control(
+        en=f"pwl(0 0 {edge(EN_US, 0, '{vdd}')})",
+        rst=f"pwl(0 {{vdd}} {edge(RESET_END_US, '{vdd}', 0)})",
+        sel=f"pwl(0 0 {edge(EN_US, 0, '{vdd}')})",
+        smp=f"pwl(0 0 {edge(EN_US, 0, '{vdd}')} {edge(SMP_END_US, '{vdd}', 0)})",
+        az=f"pwl(0 0 {edge(EN_US, 0, '{vdd}')} {edge(AZ_END_US, '{vdd}', 0)})",
+        clock="0",
+        arm=f"pwl(0 0 {edge(ARM_US, 0, '{vdd}')})",
+        level="level")
+    channels = []
+    for index in range(16):
+        channels.append(f"xpd{index} pd{index} 0 photodiode pixel={index} spot={LEVEL_SPOT} gain={light}\n"
+                        f"xpixel{index} vdd 0 pd{index} rst_b sel_int col{index} pixel\n"
+                        f"xcds{index} vdd 0 col{index} out{index} vref vbn smp_int smp_b az_int az_b en_b cds\n")
+    even = [f"out{2 * index}" for index in range(8)]
+    odd = [f"out{2 * index + 1}" for index in range(8)]
+    columns = [f"col{index}" for index in range(16)]
+    az_ns = AZ_END_US * 1000 + 1
+    measures = [
+        f"meas tran level_before find v(level) at={ARM_US}u",
+        f"meas tran t_level when v(level)=$&half rise=1 from={ARM_US}u",
+        f"meas tran t_smp when v(smp_int)=$&half fall=1 from={ARM_US}u",
+        f"meas tran t_smp_b when v(smp_b)=$&half rise=1 from={ARM_US}u",
+        "meas tran vref_level find v(vref) at=$&t_level",
+        "meas tran vlevel_level find v(vlevel) at=$&t_level",
+    ]
+    prints = ["print level_before t_level t_smp t_smp_b vref_level vlevel_level",
+              "print " + " ".join(f"col_ref{index}" for index in range(16))]
+    for index, column in enumerate(columns):
+        measures.append(f"meas tran col_ref{index} find v({column}) at={az_ns}n")
+    for back in range(lookbacks + 1):
+        measures.append(f"let t_back{back} = t_level - {back * LOOKBACK_NS}e-9")
+        measures += [f"meas tran {column}_back{back} find v({column}) at=$&t_back{back}" for column in columns]
+        prints.append("print " + " ".join(f"{column}_back{back}" for column in columns))
+    names = [name for line in prints for name in line.split()[1:]]
+    # 1 ns steps hold the stop delay at 30 times the light to about 0.3 ns;
+    # the slow ramp of the nominal light needs no more than 5 ns.
+    step = 1 if light > 3 else 5
+    return f"""Level block run: level trip and stop path at {light:g} times the light
+.include {header}
+.include {netlist}
+.include {photodiode}
+{control}
+* CHANNELS
+* a spot on pixel {LEVEL_SPOT:g} at {light:g} times the nominal light
+{''.join(channels)}
+* CORE, FLAG AND LEVEL
+{core_instance(even, odd)}xclip vdd 0 vbn en_b y_e y_o clip clip
+xlevel vdd 0 vbn en_b y_e y_o vlevel level level
+
+* SAMPLE HELD
+* reads arm and both sampling gates and loads nothing; the run stops once
+* level has turned both gates off
+bheld held 0 v = v(arm) * min(v(smp_b), v(vdd) - v(smp_int)) / (v(vdd) * v(vdd))
+
+.control
+save level smp_int smp_b vref vlevel held {' '.join(columns)}
+stop when v(held) > 0.95
+tran 1n {SMP_END_US + 0.2}u 0 {step}n
+let half = {vdd / 2}
+{chr(10).join(measures)}
+{chr(10).join(prints)}
 .endc
 .end
 """, names
@@ -305,9 +391,9 @@ print started_low ended_high diff_edge diff_earlier
 """, ["started_low", "ended_high", "diff_edge", "diff_earlier"]
 
 
-def clip_deck(header, netlist, vdd):
-    """Each group's winner ramped in turn from vref + 0.2 V to the supply, as in the clip bench."""
-    vref = vdd / 2
+def clip_deck(header, netlist, parameters):
+    """Each group's winner ramped in turn from the readout's vref + 0.2 V to the supply, as in the clip bench."""
+    vdd, vref = parameters["vdd"], parameters["vref"]
     start = 1.0
     span = vdd - vref - 0.2
     t_even = start + span / CLIP_RATE * 1e6
@@ -468,22 +554,80 @@ def clip_parameters(figures):
             "y_ceiling_even": figures["top_even"], "y_ceiling_odd": figures["top_odd"]}
 
 
+def model_y(parameters, references, columns):
+    """The larger y of the model with its CDS outputs taken from these reset samples and column levels."""
+    vref = parameters["vref"]
+    outputs = [min(vref + parameters["cds_gain"] * (reference - column) + parameters["cds_offset"],
+                   parameters["cds_ceiling"]) for reference, column in zip(references, columns)]
+    width = slope(parameters["tie_band"])
+    levels = []
+    for parity, group in enumerate(("even", "odd")):
+        soft = soft_maximum(outputs[parity::2], width)
+        y = vref + parameters[f"wta_gain_{group}"] * (soft - vref) + parameters[f"wta_offset_{group}"]
+        levels.append(min(y, parameters[f"y_ceiling_{group}"]))
+    return max(levels)
+
+
+def level_parameters(nominal, bright, parameters):
+    """LevelTrip from the nominal light, StopDelayNs from thirty times it, both through the model's own CDS and y."""
+    half = parameters["vdd"] / 2
+    for light, figures in ((TRIP_LIGHT, nominal), (STOP_LIGHT, bright)):
+        if figures["level_before"] >= half:
+            raise ModelError(f"level at {light:g} times the light: level was already high at arming")
+        if max(figures["t_smp"], figures["t_smp_b"]) >= SMP_END_US * 1e-6:
+            raise ModelError(f"level at {light:g} times the light: level did not end the exposure")
+
+    def sampled_y(figures, back):
+        references = [figures[f"col_ref{index}"] for index in range(16)]
+        return model_y(parameters, references, [figures[f"col{index}_back{back}"] for index in range(16)])
+
+    # The trip is the model's y from the columns at the moment level rose, so
+    # that at the nominal light the model's level rises at the same signal.
+    trip = sampled_y(nominal, 0)
+
+    # At thirty times the light the CDS outputs, y and the level cell lag the
+    # columns by tens of nanoseconds. The model has no such lag, so the stop
+    # delay is taken from its own crossing of the trip, and carries the lag.
+    samples = [(bright["t_level"] - back * LOOKBACK_NS * 1e-9, sampled_y(bright, back))
+               for back in range(LOOKBACKS, -1, -1)]
+    crossing = None
+    for (early, below), (late, above) in zip(samples, samples[1:]):
+        if below < trip <= above:
+            crossing = early + (trip - below) / (above - below) * (late - early)
+            break
+    if crossing is None:
+        raise ModelError(f"level at {STOP_LIGHT:g} times the light: the model's y does not cross the trip in the "
+                         f"{LOOKBACKS * LOOKBACK_NS} ns before level rose")
+
+    stop = max(bright["t_smp"], bright["t_smp_b"])
+    found = {"level_trip": trip - parameters["vref"], "stop_delay": (stop - crossing) * 1e9}
+    checks = {
+        "cell_trip": nominal["vlevel_level"] - nominal["vref_level"],
+        "level_delay": (bright["t_level"] - crossing) * 1e9,
+        "gate_delay": (stop - bright["t_level"]) * 1e9,
+        "nominal_gate_delay": (max(nominal["t_smp"], nominal["t_smp_b"]) - nominal["t_level"]) * 1e9,
+    }
+    return found, checks
+
+
 def block_folder(folder):
     return Path(folder).resolve() / "model_blocks"
 
 
 def run_blocks(folder, header, netlist, vdd, photodiode=PHOTODIODE):
-    """Run the block decks in folder/model_blocks: readout and clip first, then the core at the flip's level."""
+    """Run the block decks in folder/model_blocks: readout and level first, then the runs at the readout's levels."""
     blocks = block_folder(folder)
     first = run_decks(blocks, {"readout": readout_deck(header, netlist, photodiode),
-                               "clip": clip_deck(header, netlist, vdd)})
+                               "level_nominal": level_deck(header, netlist, vdd, TRIP_LIGHT, 0, photodiode),
+                               "level_bright": level_deck(header, netlist, vdd, STOP_LIGHT, LOOKBACKS, photodiode)})
     readout = readout_parameters(first["readout"], vdd)[0]
     run_decks(blocks, {"wta": wta_deck(header, netlist, readout),
-                       "comparator": comparator_deck(header, netlist, readout)})
+                       "comparator": comparator_deck(header, netlist, readout),
+                       "clip": clip_deck(header, netlist, readout)})
 
 
 def parameters_from_logs(folder, vdd):
-    """Every model parameter from the block logs in folder/model_blocks, and the readout's fit and fall."""
+    """Every model parameter from the logs in folder/model_blocks, and the checks of the readout and level runs."""
     blocks = block_folder(folder)
     readout, checks = readout_parameters(read_figures(blocks / "readout.log", readout_deck("", "")[1]), vdd)
     parameters = dict(readout)
@@ -491,12 +635,17 @@ def parameters_from_logs(folder, vdd):
                                      readout["vref"]))
     parameters.update(comparator_parameters(read_figures(blocks / "comparator.log",
                                                          comparator_deck("", "", readout)[1])))
-    parameters.update(clip_parameters(read_figures(blocks / "clip.log", clip_deck("", "", vdd)[1])))
+    parameters.update(clip_parameters(read_figures(blocks / "clip.log", clip_deck("", "", readout)[1])))
+    nominal, bright = (read_figures(blocks / f"level_{name}.log", level_deck("", "", vdd, light, lookbacks)[1])
+                       for name, light, lookbacks in (("nominal", TRIP_LIGHT, 0), ("bright", STOP_LIGHT, LOOKBACKS)))
+    level, level_checks = level_parameters(nominal, bright, parameters)
+    parameters.update(level)
+    checks.update(level_checks)
     return parameters, checks
 
 
 def corner_parameters(folder):
-    """Block runs at the corner that signoff sets; the parameters and the readout's fit and fall."""
+    """Block runs at the corner that signoff sets; the parameters and the checks of the readout and level runs."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
@@ -570,12 +719,44 @@ def sweep_misses(parameters, folder):
     return misses
 
 
+def auto_misses(parameters, folder):
+    """The sweep's counted positions in auto mode at each of AUTO_LIGHTS, with a wrong n_I or error set."""
+    text = run_model(parameters, folder, ["auto"])
+    results = re.findall(rf"(?m)^auto ({NUMBER}) (\d+) (\d+) ([01]) ([01]) (\d+)$", text)
+    expected = [(light, tenth) for light in AUTO_LIGHTS for tenth in range(10, 141) if tenth % 5 in (2, 3)]
+    if [(float(light), int(tenth)) for light, tenth, *_ in results] != expected:
+        raise ModelError(f"model auto sweep returned {len(results)} of {len(expected)} fixes")
+    misses = []
+    for light, tenth, code, error, _, expo in results:
+        if int(code) != 2 * int(tenth) // 10 or error == "1":
+            misses.append((float(light), int(tenth) / 10, int(code), int(error), int(expo)))
+    return misses
+
+
+def expo_lights():
+    """0.03 to 300 times the light in steps of 1, 1.5, 2, 3, 5 and 7 a decade, as the sweep bench takes them."""
+    return [step * 10.0 ** decade for decade in range(-2, 3) for step in (1.0, 1.5, 2.0, 3.0, 5.0, 7.0)
+            if 0.0299 < step * 10.0 ** decade < 300.1]
+
+
+def expo_table(parameters, folder):
+    """expo, n_I, error and bright in auto mode against the light, at 7.3 pixels."""
+    text = run_model(parameters, folder, ["expo"])
+    rows = re.findall(rf"(?m)^expo ({NUMBER}) ({NUMBER}) (\d+) (\d+) ([01]) ([01])$", text)
+    lights = expo_lights()
+    if len(rows) != len(lights) or any(abs(float(row[1]) / light - 1) > 0.01 for row, light in zip(rows, lights)):
+        raise ModelError(f"model exposure sweep returned {len(rows)} of {len(lights)} lights")
+    return [(float(light), int(expo), int(code), int(error), int(bright))
+            for _, light, expo, code, error, bright in rows]
+
+
 # BENCH
 
-def bench_figures(parameters, checks, misses, flip, light):
+def bench_figures(parameters, checks, misses, auto, flip, light):
     """What the bench prints; where the groups differ, the worse of the two."""
     return {
         "misses": misses,
+        "auto_misses": auto,
         "flip_px": flip,
         "clip_light": light,
         "swing_mv": parameters["pd_slew"] * EXPOSURE_US * 1000,
@@ -596,6 +777,8 @@ def bench_figures(parameters, checks, misses, flip, light):
         "tie_band_mv": parameters["tie_band"] * 1000,
         "cmp_offset_mv": parameters["cmp_offset"] * 1000,
         "clip_trip_v": min(parameters["clip_trip_even"], parameters["clip_trip_odd"]),
+        "level_trip_mv": parameters["level_trip"] * 1000,
+        "stop_delay_ns": parameters["stop_delay"],
     }
 
 
@@ -609,9 +792,20 @@ def main():
             log.write(f"{name} {value:.6g}\n")
         log.write(f"straight-line miss of the CDS output between dark and peak {checks['fit'] * 1000:.2f} mV\n")
         log.write(f"fall of the CDS output from its ceiling to ten times the light {checks['fall'] * 1000:.2f} mV\n")
+        log.write(f"level cell reference above vref {checks['cell_trip'] * 1000:.2f} mV\n")
+        log.write(f"at {STOP_LIGHT:g} times the light, the model's crossing to level {checks['level_delay']:.2f} ns "
+                  f"and level to both gates off {checks['gate_delay']:.2f} ns\n")
+        log.write(f"at {TRIP_LIGHT:g} times the light, level to both gates off {checks['nominal_gate_delay']:.2f} ns\n")
         misses = sweep_misses(parameters, folder)
         for position, code, error in misses:
             log.write(f"miss at {position:.1f}: n_I {code}, error {error}\n")
+        auto = auto_misses(parameters, folder)
+        for light, position, code, error, expo in auto:
+            log.write(f"miss in auto mode at {light:g} times the light and {position:.1f}: n_I {code}, "
+                      f"error {error}, expo {expo}\n")
+        log.write("light expo n_I error bright, auto mode at 7.3\n")
+        for row in expo_table(parameters, folder):
+            log.write("{:g} {} {} {} {}\n".format(*row))
         # A circuit that moves the model far enough leaves no flip in the
         # bracket. That is a result of the model, so the misses still count.
         try:
@@ -623,7 +817,7 @@ def main():
         used = resource.getrusage(resource.RUSAGE_CHILDREN)
         log.write(f"CPU of the simulations {used.ru_utime + used.ru_stime:.1f} s\n")
 
-    figures = bench_figures(parameters, checks, len(misses), flip, light)
+    figures = bench_figures(parameters, checks, len(misses), len(auto), flip, light)
     for name, value in figures.items():
         if value is not None:
             print(f"{name} = {value:.6g}")

@@ -1,4 +1,4 @@
-// Fixes of the macro model for its command bench: position sweep, delta flip, clipped-winner light and delta margin.
+// Fixes of the macro model for its command bench, in both exposure modes.
 `timescale 1ns / 1ps
 `include "spotloc_parameters.svh"
 
@@ -8,7 +8,7 @@ module spotloc_sweep;
   localparam real FlipLow     = 7.3;
   localparam real FlipHigh    = 7.7;
   localparam real Resolution  = 0.001;
-  localparam int  FixClocks   = 300;   // a fix takes about 140 clocks from start
+  localparam int  FixClocks   = 600;   // a fix takes about 140 clocks from start, up to 445 in auto mode
 
   logic       clk = 1'b0, rst_n = 1'b0, start = 1'b0, fast = 1'b0, auto = 1'b0;
   real        spot = 7.5, light = 1.0;
@@ -97,6 +97,42 @@ module spotloc_sweep;
     $display("margin_mv = %0.4f", (odd - even) * 1000.0);
   endtask
 
+  // AUTOMATIC EXPOSURE
+  // Every position of the fixed sweep more than 0.15 pixel from a bin edge, at
+  // each light.
+  task automatic auto_sweep();
+    real lights [6];
+    lights = '{0.1, 0.3, 1.0, 3.0, 10.0, 30.0};
+    auto = 1'b1;
+    foreach (lights[k])
+      for (int tenth = 10; tenth <= 140; tenth++)
+        if (tenth % 5 == 2 || tenth % 5 == 3) begin
+          fix(tenth / 10.0, lights[k]);
+          $display("auto %0.2f %0d %0d %0d %0d %0d", lights[k], tenth, n_i, error, bright, expo);
+        end
+    auto = 1'b0;
+  endtask
+
+  // EXPOSURE AGAINST LIGHT
+  // At +spot= (7.3 unless given), from 0.03 to 300 times the light in steps
+  // of 1, 1.5, 2, 3, 5 and 7 a decade.
+  task automatic expo_sweep();
+    real steps [6];
+    real position = FlipLow, level;
+    steps = '{1.0, 1.5, 2.0, 3.0, 5.0, 7.0};
+    void'($value$plusargs("spot=%f", position));
+    auto = 1'b1;
+    for (int decade = -2; decade <= 2; decade++)
+      foreach (steps[k]) begin
+        level = steps[k] * 10.0 ** decade;
+        if (level > 0.0299 && level < 300.1) begin
+          fix(position, level);
+          $display("expo %0.2f %0.3f %0d %0d %0d %0d", position, level, expo, n_i, error, bright);
+        end
+      end
+    auto = 1'b0;
+  endtask
+
   initial begin
     #(ClockPeriod * 2.2) rst_n = 1'b1;
     if ($test$plusargs("sweep"))
@@ -107,6 +143,8 @@ module spotloc_sweep;
     if ($test$plusargs("flip")) flip();
     if ($test$plusargs("clip")) clip_light();
     if ($test$plusargs("margin")) margin();
+    if ($test$plusargs("auto")) auto_sweep();
+    if ($test$plusargs("expo")) expo_sweep();
     $finish;
   end
 

@@ -1,13 +1,13 @@
 .subckt slice vdd vss pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ en rst sel smp az cmp_clk
++ en rst sel smp az cmp_clk arm
 + win_e0 win_e1 win_e2 win_e3 win_e4 win_e5 win_e6 win_e7
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
-+ dec clip
++ dec clip level
 
 * CONTROL BUFFERS AND BIAS
-xdrivers vdd vss en rst sel smp az cmp_clk
+xdrivers vdd vss en rst sel smp az cmp_clk arm level
 + en_int en_b rst_b sel_int smp_int smp_b az_int az_b cmp_clk_int drivers
-xbias vdd vss en_int en_b vbn vref bias
+xbias vdd vss en_int en_b vbn vref vlevel bias
 
 * PIXELS AND CDS
 xpixel0 vdd vss pd0 rst_b sel_int col0 pixel
@@ -52,7 +52,8 @@ xcore vdd vss vbn en_b cmp_clk_int
 + win_o0 win_o1 win_o2 win_o3 win_o4 win_o5 win_o6 win_o7
 + dec core
 
-* CLIPPED-WINNER FLAG
+* CLIPPED-WINNER FLAG AND EXPOSURE LEVEL
 xclip vdd vss vbn en_b y_e y_o clip clip
+xlevel vdd vss vbn en_b y_e y_o vlevel level level
 
 .ends slice

@@ -55,14 +55,25 @@ CASES = [
     ("wake_vref_last", "wake", "bias_vref_last", {}, {"settle_us": (1.2, 0.01)}),
     ("wake_late_start", "wake", "bias_late_start", {}, {"settle_us": (2.5, 0.01), "iref_ua": (0, 0.001)}),
     ("wake_dead_reference", "wake", "bias_vbn_last", {"drop": "vng "}, {"iref_ua": (0, 0.001)}),
+    ("wake_vlevel_last", "wake", "bias_vlevel_last", {}, {"settle_us": (1.8, 0.01)}),
     ("wake_missing_drivers", "wake", "bias_vbn_last", {"drop": ".subckt drivers"}, None),
     ("sleep_known_loads", "sleep", "sleep_loads", {},
      {"i_sleep_ua": (1.0, 0.001), "pixels_ua": (1.6, 0.001), "cds_ua": (0.8, 0.001), "core_ua": (0.5, 0.001), "clip_ua": (0.25, 0.001),
-      "bias_ua": (1.0, 0.001), "drivers_ua": (2.0, 0.001)}),
+      "level_ua": (0.4, 0.001), "bias_ua": (1.0, 0.001), "drivers_ua": (2.0, 0.001)}),
+    ("level_even_first", "level", "level_known", {},
+     {"trip_even": (0.2515, 0.001), "trip_odd": (0.262, 0.001), "trip_above_vref_v": (0.2515, 0.001), "threshold_v": (0.25, 0.001),
+      "delay_even_ns": (28.5, 0.5), "delay_odd_ns": (38, 0.5), "delay_ns": (38, 0.5), "level_ns": (38, 0.5), "cell_ns": (50, 0.5),
+      "rate_v_per_us": (1.0, 0.005), "held_peak_v": (0.300, 0.001), "kick_mv": (0, 0.01), "input_vds_mv": (400, 0.1),
+      "input_y_over_vlevel_mv": (240, 0.5), "level_asleep_v": (0, 0.001)}),
+    ("level_odd_first", "level", "level_known_swapped", {},
+     {"trip_even": (0.262, 0.001), "trip_odd": (0.2515, 0.001), "trip_above_vref_v": (0.2515, 0.001),
+      "delay_even_ns": (38, 0.5), "delay_odd_ns": (28.5, 0.5), "delay_ns": (38, 0.5), "held_peak_v": (0.300, 0.001)}),
+    ("level_missing_comparator", "level", "level_known", {"drop": "bcmp_e "}, None),
+    ("level_no_cds_output", "level", "level_known", {"drop": "bout "}, None),
 ]
 
 
-CORE_BENCHES = ("decide", "offset", "dark", "clip")
+CORE_BENCHES = ("decide", "offset", "dark", "clip", "level")
 
 
 def deck(bench, stand_in, parameters, folder):
@@ -101,7 +112,7 @@ def run(case):
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     figures = {match[1]: float(match[2]) for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", log)}
-    failed = done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|failed!|no such vector", log)
+    failed = done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|failed!|no such vector|is not available", log)
     if expected is None:
         if failed:
             return True, "failed, as it must"

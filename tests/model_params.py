@@ -24,8 +24,13 @@ KNOWN = {
     "wta_gain_even": (0.95, 0.002), "wta_offset_even": (0.006, 0.0005), "wta_gain_odd": (1.02, 0.002),
     "wta_offset_odd": (-0.004, 0.0005), "y_ceiling_even": (1.47, 0.001), "y_ceiling_odd": (1.45, 0.001),
     "tie_band": (0.03, 0.0005), "cmp_offset": (-0.003, 0.0006), "clip_trip_even": (1.40, 0.002),
-    "clip_trip_odd": (1.42, 0.002),
+    "clip_trip_odd": (1.42, 0.002), "level_trip": (0.20125, 0.0003), "stop_delay": (55.0, 1.0),
 }
+# Level rises 40.5 ns after the larger y crosses vlevel, 0.2 V above vref, and
+# the later gate turns off 15.5 ns after level. At the nominal light y rises
+# about 30 mV/us, so the trip is taken 41.5 ns late, 1.25 mV above 0.2 V, which
+# at thirty times the light is 1.4 ns of the ramp. With the stand-in CDS's 1 ns
+# lag the stop delay is about 55 ns.
 SWAPPED = {"ceiling_even": 1.45, "ceiling_odd": 1.47, "tie_even": 0.03, "tie_odd": 0.02, "trip_even": 1.42,
            "trip_odd": 1.40, "cmp_offset": 0.004}
 
@@ -96,10 +101,11 @@ def edit(path, pattern, replacement):
 def known_answers():
     parameters, checks = extraction(stand_in("known_answers", models=True))
     compare(parameters, KNOWN)
-    figures = model.bench_figures(parameters, checks, 0, 7.5, 1.0)
+    figures = model.bench_figures(parameters, checks, 0, 0, 7.5, 1.0)
     compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5),
                       "cds_offset_mv": (-6, 0.5), "cmp_offset_mv": (-3, 0.6), "swing_mv": (400, 2),
-                      "cds_fit_mv": (0, 0.1), "cds_fall_mv": (0, 0.1)})
+                      "cds_fit_mv": (0, 0.1), "cds_fall_mv": (0, 0.1), "level_trip_mv": (201.25, 0.3),
+                      "stop_delay_ns": (55, 1)})
     return f"every parameter within tolerance, comparator {parameters['cmp_offset'] * 1000:.2f} mV"
 
 
@@ -108,7 +114,7 @@ def swapped_groups():
     compare(parameters, {"tie_band": (0.03, 0.0005), "clip_trip_even": (1.42, 0.002),
                          "clip_trip_odd": (1.40, 0.002), "y_ceiling_even": (1.45, 0.001),
                          "y_ceiling_odd": (1.47, 0.001), "cmp_offset": (0.004, 0.0006)})
-    figures = model.bench_figures(parameters, checks, 0, 7.5, 1.0)
+    figures = model.bench_figures(parameters, checks, 0, 0, 7.5, 1.0)
     compare(figures, {"clip_trip_v": (1.40, 0.002), "y_ceiling_v": (1.45, 0.001), "tie_band_mv": (30, 0.5)})
     return "the odd group's trip and ceiling and the even group's tie band picked"
 
@@ -153,10 +159,11 @@ def soft_maximum():
     (folder / "soft_tb.sv").write_text(f"""`timescale 1ns / 1ps
 module soft_tb;
   logic [7:0] win_e, win_o;
-  logic dec, clip;
+  logic dec, clip, level;
   spotloc_model #(.Vref({vref}), .TieBand({band}), .WtaGainOdd({gain}), .WtaOffsetOdd({offset}),
     .YCeilingEven(2.0), .YCeilingOdd(2.0), .ClipTripEven({trip}), .ClipTripOdd({trip})) model (
-    .spot(7.5), .light(1.0), .en(1'b0), .rst(1'b0), .sel(1'b0), .smp(1'b0), .az(1'b0), .cmp_clk(1'b0), .*);
+    .spot(7.5), .light(1.0), .en(1'b0), .rst(1'b0), .sel(1'b0), .smp(1'b0), .az(1'b0), .arm(1'b0),
+    .cmp_clk(1'b0), .*);
   initial begin
     #1;
 {chr(10).join(lines)}
@@ -187,8 +194,39 @@ endmodule
             f"a runner-up 0.5 V down by {far * 1e6:.2f} uV")
 
 
+def stop_gates_either_order():
+    # smp turning off last, then smp_b 20 ns after smp; the stop delay follows the later gate
+    results = []
+    for name, settings, delay in (("stop_smp_last", {"smp_delay": "15n", "smpb_delay": "5n"}, 55.0),
+                                  ("stop_smp_b_late", {"smp_delay": "5n", "smpb_delay": "25n"}, 65.0)):
+        parameters, _ = extraction(stand_in(name, settings))
+        compare(parameters, {"stop_delay": (delay, 1.0), "level_trip": (0.20125, 0.0003)})
+        results.append(f"{parameters['stop_delay']:.2f} ns")
+    return "stop delay " + " and ".join(results) + " with the later gate"
+
+
+def level_on_odd():
+    # y_O is lifted 80 mV, so it leads at the trip. Its two winners hold about
+    # two thirds of the group's current there and y_O rises at 14 mV/us, which
+    # carries the trip 0.6 mV above 0.2 V. The odd flag and the comparator's
+    # trip move with it to stay inside their runs' ramps.
+    parameters, _ = extraction(stand_in("level_on_odd", {"shift_odd": 0.06, "trip_odd": 1.35, "cmp_offset": 0.085}))
+    compare(parameters, {"level_trip": (0.2006, 0.0003), "stop_delay": (55.0, 1.0)})
+    return f"trip {parameters['level_trip'] * 1000:.2f} mV and stop {parameters['stop_delay']:.2f} ns from y_O"
+
+
+def level_at_arming():
+    return must_fail(lambda: extraction(stand_in("level_at_arming", {"level_trip": 0.0})))
+
+
+def level_never_rises():
+    return must_fail(lambda: extraction(stand_in("level_never_rises", {"level_trip": 1.0})))
+
+
 def runner_hot_before_ramp():
-    return must_fail(lambda: extraction(stand_in("runner_hot_before_ramp", {"tie_even": 0.1})))
+    # eight equal inputs lift y by 0.3 V with this tie band, so the level trip
+    # is raised above that for the level runs to pass
+    return must_fail(lambda: extraction(stand_in("runner_hot_before_ramp", {"tie_even": 0.1, "level_trip": 0.35})))
 
 
 def trip_outside_ramp():
@@ -213,6 +251,25 @@ def missing_value():
 def garbled_value():
     folder = damaged_copy("garbled_value", "known_answers",
                           lambda blocks: edit(blocks / "readout.log", r"(?m)^(out3 = )(\S+)$", r"\g<1>1.22.16"))
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def missing_level_log():
+    folder = damaged_copy("missing_level_log", "known_answers",
+                          lambda blocks: (blocks / "level_bright.log").unlink())
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def missing_level_value():
+    folder = damaged_copy("missing_level_value", "known_answers",
+                          lambda blocks: edit(blocks / "level_bright.log", r"(?m)^\s*col8_back3\s*=.*\n", ""))
+    return must_fail(lambda: model.parameters_from_logs(folder, VDD))
+
+
+def garbled_level_value():
+    folder = damaged_copy("garbled_level_value", "known_answers",
+                          lambda blocks: edit(blocks / "level_nominal.log", r"(?m)^(t_level = )(\S+)$",
+                                              r"\g<1>1.06e-05.2"))
     return must_fail(lambda: model.parameters_from_logs(folder, VDD))
 
 
@@ -251,6 +308,31 @@ def miss_counted():
     return f"a 100 mV comparator offset gives {len(misses)} misses"
 
 
+def auto_design_sweep():
+    misses = model.auto_misses({}, FOLDER / "auto_design_sweep")
+    if misses:
+        raise Failed(f"misses in auto mode at design values: {misses[:5]}")
+    return f"no miss in auto mode at design values, {len(model.AUTO_LIGHTS)} lights"
+
+
+def auto_miss_counted():
+    # level is high before arming, so every fix is too short and ends in error,
+    # at each light's 52 positions
+    misses = model.auto_misses({"level_trip": -0.1}, FOLDER / "auto_miss_counted")
+    counted = 52 * len(model.AUTO_LIGHTS)
+    if len(misses) != counted or any(error != 1 for _, _, _, error, _ in misses):
+        raise Failed(f"{len(misses)} misses with level high at arming, expected {counted} errors")
+    return f"level high at arming gives {len(misses)} misses, every fix"
+
+
+def expo_falls_with_light():
+    rows = model.expo_table({}, FOLDER / "expo_falls_with_light")
+    exposures = [expo for _, expo, _, error, _ in rows if not error]
+    if not exposures or exposures != sorted(exposures, reverse=True) or exposures[0] != 398:
+        raise Failed(f"expo against light at design values: {rows}")
+    return f"{len(rows)} lights, expo from {exposures[0]} down to {exposures[-1]} clocks where valid"
+
+
 def flip_shift():
     # dec is 1 while y_O - y_E exceeds the offset, and y_O - y_E falls as the
     # spot moves up through 7.5, so a positive offset moves the flip down
@@ -262,9 +344,11 @@ def flip_shift():
     return f"flip {design:.4f} at design values, {shifted:.4f} with +14 mV, shift {shift:+.4f} pixel"
 
 
-CASES = [known_answers, swapped_groups, bright_ceiling, soft_maximum, runner_hot_before_ramp, trip_outside_ramp,
-         missing_cell, missing_log, missing_value, garbled_value, failed_measure, parameter_names, design_sweep,
-         miss_counted, flip_shift]
+CASES = [known_answers, swapped_groups, bright_ceiling, soft_maximum, stop_gates_either_order, level_on_odd,
+         level_at_arming, level_never_rises, runner_hot_before_ramp, trip_outside_ramp, missing_cell, missing_log,
+         missing_value, garbled_value, missing_level_log, missing_level_value, garbled_level_value, failed_measure,
+         parameter_names, design_sweep, miss_counted, auto_design_sweep, auto_miss_counted, expo_falls_with_light,
+         flip_shift]
 
 
 def main():

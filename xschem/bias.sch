@@ -38,10 +38,17 @@ T {disarms su once
 vbn is charged} 930 -50 0 0 0.25 0.25 {}
 T {divider switch, Ron
 under 1% of R} 1310 -490 0 0 0.25 0.25 {}
-T {100 k, 9 uA
-in the divider} 1270 -320 0 0 0.25 0.25 {}
-T {equal to R_DIV_TOP,
-vref at vdd/2} 1195 -100 0 0 0.25 0.25 {}
+T {73 k over the tap: with
+R_DIV_MID the same 100 k
+and 9 uA as before} 1200 -385 0 0 0.25 0.25 {}
+T {26 k: vlevel
+0.132 vdd
+over vref} 1200 -285 0 0 0.25 0.25 {}
+T {holds vlevel against
+the level comparators'
+kick, 46 k source} 1480 -290 0 0 0.25 0.25 {}
+T {equal to R_DIV_TOP and
+R_DIV_MID, vref at vdd/2} 1195 -100 0 0 0.25 0.25 {}
 T {about 1.8 pF
 decoupling} 1375 -110 0 0 0.25 0.25 {}
 T {vref to vss
@@ -136,13 +143,19 @@ N 1040 -100 1040 40 {lab=vss}
 N 1180 -520 1180 -450 {lab=vdd}
 N 1180 -420 1300 -420 {lab=vdd}
 N 1300 -420 1300 -520 {lab=vdd}
-N 1180 -390 1180 -360 {lab=dtop}
-N 1180 -360 1180 -330 {lab=dtop}
-N 1180 -270 1180 -220 {lab=vref}
+N 1180 -390 1180 -380 {lab=dtop}
+N 1180 -380 1180 -370 {lab=dtop}
+N 1180 -310 1180 -300 {lab=vlevel}
+N 1180 -300 1180 -290 {lab=vlevel}
+N 1180 -300 1460 -300 {lab=vlevel}
+N 1460 -300 1880 -300 {lab=vlevel}
+N 1180 -230 1180 -220 {lab=vref}
 N 1180 -220 1180 -170 {lab=vref}
 N 1180 -110 1180 40 {lab=vss}
-N 1160 -300 1120 -300 {lab=vss}
-N 1120 -300 1120 -140 {lab=vss}
+N 1160 -340 1120 -340 {lab=vss}
+N 1120 -340 1120 -260 {lab=vss}
+N 1160 -260 1120 -260 {lab=vss}
+N 1120 -260 1120 -140 {lab=vss}
 N 1160 -140 1120 -140 {lab=vss}
 N 1120 -140 1120 40 {lab=vss}
 N 1180 -220 1360 -220 {lab=vref}
@@ -239,11 +252,13 @@ C {sky130_fd_pr/nfet_01v8.sym} -60 -200 0 0 {name=M_PD_NG W=0.42 L=0.15 nf=1 mul
 C {sky130_fd_pr/nfet_01v8.sym} 1540 480 0 0 {name=M_PD_VBN W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1540 -160 0 0 {name=M_PD_VREF W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1160 -420 0 0 {name=M_DIV_SW W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1180 -300 0 0 {name=R_DIV_TOP W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1180 -340 0 0 {name=R_DIV_TOP W=0.35 L=73 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1180 -260 0 0 {name=R_DIV_MID W=0.35 L=26 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1180 -140 0 0 {name=R_DIV_BOT W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1360 -160 0 0 {name=C_VREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 480 0 0 {name=C_wire_vbn model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -160 0 0 {name=C_wire_vref model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -270 0 0 {name=C_VLEVEL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -160 0 0 {name=C_SU model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
 C {iopin.sym} -240 -520 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -240 600 0 1 {name=p2 lab=vss}
@@ -251,6 +266,7 @@ C {ipin.sym} -240 -440 0 0 {name=p3 lab=en}
 C {ipin.sym} -240 -400 0 0 {name=p4 lab=en_b}
 C {opin.sym} 1880 400 0 0 {name=p5 lab=vbn}
 C {opin.sym} 1880 -220 0 0 {name=p6 lab=vref}
+C {opin.sym} 1880 -300 0 0 {name=p7 lab=vlevel}
 C {lab_wire.sym} 320 -420 0 0 {name=l1 lab=pg}
 C {lab_wire.sym} 320 -200 0 0 {name=l2 lab=ng}
 C {lab_pin.sym} 440 -130 0 0 {name=l3 lab=nr}
@@ -262,9 +278,10 @@ C {lab_wire.sym} 780 -220 0 0 {name=l8 lab=su}
 C {lab_pin.sym} 880 -420 0 0 {name=l9 lab=en}
 C {lab_pin.sym} 880 -100 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 1140 -420 0 0 {name=l11 lab=en_b}
-C {lab_pin.sym} 1180 -360 0 0 {name=l12 lab=dtop}
+C {lab_pin.sym} 1180 -380 0 0 {name=l12 lab=dtop}
 C {lab_pin.sym} 1520 -160 0 0 {name=l13 lab=en_b}
 C {lab_pin.sym} -240 40 0 0 {name=l14 lab=vss}
 C {lab_pin.sym} 600 180 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 680 280 0 0 {name=l16 lab=pg}
 C {lab_pin.sym} 1520 480 0 0 {name=l17 lab=en_b}
+C {lab_pin.sym} 1460 -240 0 0 {name=l18 lab=vss}

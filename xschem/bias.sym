@@ -29,5 +29,8 @@ T {vbn} 55 -6 0 1 0.15 0.15 {}
 B 5 77.5 17.5 82.5 22.5 {name=vref dir=out}
 L 7 80 20 60 20 {}
 T {vref} 55 14 0 1 0.15 0.15 {}
+B 5 77.5 37.5 82.5 42.5 {name=vlevel dir=out}
+L 7 80 40 60 40 {}
+T {vlevel} 55 34 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
 T {@name} 0 85 0 0 0.2 0.2 {hcenter=true}

@@ -10,6 +10,15 @@ T {SEL} -260 550 0 0 0.4 0.4 {}
 T {CMP_CLK} 770 510 0 0 0.4 0.4 {}
 T {SMP AND SMP_B} -260 850 0 0 0.4 0.4 {}
 T {AZ AND AZ_B} -260 1150 0 0 0.4 0.4 {}
+T {STOP_B} -260 1450 0 0 0.4 0.4 {}
+T {stop_b = NAND(level, arm_in): once armed, level opens
+smp and smp_b through the smp stages at once.} 300 1440 0 0 0.25 0.25 {}
+T {hvt: low leakage
+in sleep} 200 1395 0 0 0.25 0.25 {}
+T {level nearest the output:
+it arrives last} 135 1510 0 0 0.25 0.25 {}
+T {arm_in rises first and
+discharges the stack} 135 1595 0 0 0.25 0.25 {}
 T {hvt: low leakage in sleep} 30 -28 0 0 0.25 0.25 {}
 T {input stage: light input load} 30 14 0 0 0.25 0.25 {}
 T {hvt: low leakage in sleep} 350 -28 0 0 0.25 0.25 {}
@@ -42,8 +51,13 @@ T {hvt: low leakage in sleep} 1310 572 0 0 0.25 0.25 {}
 T {sized for cmp_clk, about 25 fF} 1310 614 0 0 0.25 0.25 {}
 T {wire load: 100 um of
 m2 to the comparator} 1615 555 0 0 0.25 0.25 {}
-T {hvt: low leakage in sleep} 30 872 0 0 0.25 0.25 {}
-T {input stage: light input load} 30 914 0 0 0.25 0.25 {}
+T {hvt: low leakage in sleep} -70 805 0 1 0.25 0.25 {}
+T {NAND with stop_b:
+light input load} -70 935 0 1 0.25 0.25 {}
+T {hvt: smp_x rises at once
+on a stop} 130 735 0 0 0.25 0.25 {}
+T {stop_b low holds
+smp_x high} -70 985 0 1 0.25 0.25 {}
 T {hvt: low leakage in sleep} 350 872 0 0 0.25 0.25 {}
 T {sized for smp, about 90 fF} 350 914 0 0 0.25 0.25 {}
 T {wire load: 600 um
@@ -280,63 +294,69 @@ N 1600 600 1600 620 {lab=cmp_clk}
 N 1600 680 1600 710 {lab=vss}
 N -40 790 20 790 {lab=vdd}
 N 20 790 140 790 {lab=vdd}
-N 140 790 340 790 {lab=vdd}
+N 140 790 180 790 {lab=vdd}
+N 180 790 340 790 {lab=vdd}
 N 340 790 460 790 {lab=vdd}
 N 460 790 980 790 {lab=vdd}
 N 980 790 1100 790 {lab=vdd}
 N 1100 790 1300 790 {lab=vdd}
 N 1300 790 1420 790 {lab=vdd}
-N -40 1010 20 1010 {lab=vss}
-N 20 1010 140 1010 {lab=vss}
-N 140 1010 340 1010 {lab=vss}
-N 340 1010 460 1010 {lab=vss}
-N 460 1010 640 1010 {lab=vss}
-N 640 1010 980 1010 {lab=vss}
-N 980 1010 1100 1010 {lab=vss}
-N 1100 1010 1300 1010 {lab=vss}
-N 1300 1010 1420 1010 {lab=vss}
-N 1420 1010 1600 1010 {lab=vss}
+N -40 1040 20 1040 {lab=vss}
+N 20 1040 120 1040 {lab=vss}
+N 120 1040 140 1040 {lab=vss}
+N 140 1040 340 1040 {lab=vss}
+N 340 1040 460 1040 {lab=vss}
+N 460 1040 640 1040 {lab=vss}
+N 640 1040 980 1040 {lab=vss}
+N 980 1040 1100 1040 {lab=vss}
+N 1100 1040 1300 1040 {lab=vss}
+N 1300 1040 1420 1040 {lab=vss}
+N 1420 1040 1600 1040 {lab=vss}
 N -200 900 -60 900 {lab=smp_in}
 N -60 840 -20 840 {lab=smp_in}
-N -60 960 -20 960 {lab=smp_in}
+N -60 930 -20 930 {lab=smp_in}
 N -60 840 -60 900 {lab=smp_in}
-N -60 900 -60 960 {lab=smp_in}
+N -60 900 -60 930 {lab=smp_in}
 N 20 790 20 810 {lab=vdd}
-N 20 990 20 1010 {lab=vss}
-N 20 840 140 840 {lab=vdd}
-N 140 840 140 790 {lab=vdd}
-N 20 960 140 960 {lab=vss}
-N 140 960 140 1010 {lab=vss}
+N 20 810 20 840 {lab=vdd}
+N 180 790 180 810 {lab=vdd}
+N 180 810 180 840 {lab=vdd}
+N 20 1020 20 1040 {lab=vss}
+N 20 930 120 930 {lab=vss}
+N 20 990 120 990 {lab=vss}
+N 120 930 120 990 {lab=vss}
+N 120 990 120 1040 {lab=vss}
 N 20 870 20 900 {lab=smp_x}
-N 20 900 20 930 {lab=smp_x}
-N 20 900 260 900 {lab=smp_x}
+N 180 870 180 900 {lab=smp_x}
+N 20 900 180 900 {lab=smp_x}
+N 180 900 260 900 {lab=smp_x}
 N 260 840 300 840 {lab=smp_x}
 N 260 960 300 960 {lab=smp_x}
 N 260 840 260 900 {lab=smp_x}
 N 260 900 260 960 {lab=smp_x}
 N 340 790 340 810 {lab=vdd}
-N 340 990 340 1010 {lab=vss}
+N 340 990 340 1040 {lab=vss}
 N 340 840 460 840 {lab=vdd}
 N 460 840 460 790 {lab=vdd}
 N 340 960 460 960 {lab=vss}
-N 460 960 460 1010 {lab=vss}
+N 460 960 460 1040 {lab=vss}
 N 340 870 340 900 {lab=smp}
 N 340 900 340 930 {lab=smp}
 N 340 900 640 900 {lab=smp}
 N 640 900 720 900 {lab=smp}
 N 640 900 640 920 {lab=smp}
-N 640 980 640 1010 {lab=vss}
+N 640 980 640 1040 {lab=vss}
 N 860 900 900 900 {lab=smp_x}
 N 900 840 940 840 {lab=smp_x}
 N 900 960 940 960 {lab=smp_x}
 N 900 840 900 900 {lab=smp_x}
 N 900 900 900 960 {lab=smp_x}
 N 980 790 980 810 {lab=vdd}
-N 980 990 980 1010 {lab=vss}
+N 980 990 980 1040 {lab=vss}
 N 980 840 1100 840 {lab=vdd}
 N 1100 840 1100 790 {lab=vdd}
 N 980 960 1100 960 {lab=vss}
-N 1100 960 1100 1010 {lab=vss}
+N 1100 960 1100 1040 {lab=vss}
 N 980 870 980 900 {lab=smp_y}
 N 980 900 980 930 {lab=smp_y}
 N 980 900 1220 900 {lab=smp_y}
@@ -345,17 +365,17 @@ N 1220 960 1260 960 {lab=smp_y}
 N 1220 840 1220 900 {lab=smp_y}
 N 1220 900 1220 960 {lab=smp_y}
 N 1300 790 1300 810 {lab=vdd}
-N 1300 990 1300 1010 {lab=vss}
+N 1300 990 1300 1040 {lab=vss}
 N 1300 840 1420 840 {lab=vdd}
 N 1420 840 1420 790 {lab=vdd}
 N 1300 960 1420 960 {lab=vss}
-N 1420 960 1420 1010 {lab=vss}
+N 1420 960 1420 1040 {lab=vss}
 N 1300 870 1300 900 {lab=smp_b}
 N 1300 900 1300 930 {lab=smp_b}
 N 1300 900 1600 900 {lab=smp_b}
 N 1600 900 1720 900 {lab=smp_b}
 N 1600 900 1600 920 {lab=smp_b}
-N 1600 980 1600 1010 {lab=vss}
+N 1600 980 1600 1040 {lab=vss}
 N -40 1090 20 1090 {lab=vdd}
 N 20 1090 140 1090 {lab=vdd}
 N 140 1090 340 1090 {lab=vdd}
@@ -434,6 +454,29 @@ N 1300 1200 1600 1200 {lab=az_b}
 N 1600 1200 1720 1200 {lab=az_b}
 N 1600 1200 1600 1220 {lab=az_b}
 N 1600 1280 1600 1310 {lab=vss}
+N -40 1390 20 1390 {lab=vdd}
+N 20 1390 180 1390 {lab=vdd}
+N 20 1390 20 1410 {lab=vdd}
+N 20 1410 20 1440 {lab=vdd}
+N 180 1390 180 1410 {lab=vdd}
+N 180 1410 180 1440 {lab=vdd}
+N -200 1480 -60 1480 {lab=level}
+N -60 1440 -20 1440 {lab=level}
+N -60 1440 -60 1480 {lab=level}
+N -60 1480 -60 1530 {lab=level}
+N -60 1530 -20 1530 {lab=level}
+N -200 1590 -20 1590 {lab=arm_in}
+N 20 1470 20 1500 {lab=stop_b}
+N 180 1470 180 1500 {lab=stop_b}
+N 20 1500 180 1500 {lab=stop_b}
+N 180 1500 300 1500 {lab=stop_b}
+N 20 1530 120 1530 {lab=vss}
+N 20 1590 120 1590 {lab=vss}
+N 120 1530 120 1590 {lab=vss}
+N 120 1590 120 1640 {lab=vss}
+N 20 1620 20 1640 {lab=vss}
+N -40 1640 20 1640 {lab=vss}
+N 20 1640 120 1640 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M_EN1_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -60 0 0 {name=M_EN1_P W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 60 0 0 {name=M_EN2_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -452,8 +495,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=M_SEL1_N W=0.42 L=0.15 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 540 0 0 {name=M_SEL1_P W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=M_SEL2_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 540 0 0 {name=M_SEL2_P W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 960 0 0 {name=M_SMP1_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 930 0 0 {name=M_SMP1_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 840 0 0 {name=M_SMP1_P W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 840 0 0 {name=M_SMP1_PS W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 140 840 0 0 {name=l27 lab=stop_b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 990 0 0 {name=M_SMP1_NS W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 990 0 0 {name=l28 lab=stop_b}
 C {sky130_fd_pr/nfet_01v8.sym} 320 960 0 0 {name=M_SMP2_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 320 840 0 0 {name=M_SMP2_P W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 pd=3.1 as=0.3654 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 960 960 0 0 {name=M_SMPB1_N W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -514,7 +561,7 @@ C {lab_pin.sym} 720 600 0 1 {name=l13 lab=sel}
 C {lab_pin.sym} 860 600 0 0 {name=l14 lab=clk_in}
 C {lab_wire.sym} 1220 600 0 0 {name=l15 lab=clk_x}
 C {lab_pin.sym} -40 790 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} -40 1010 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} -40 1040 0 0 {name=l17 lab=vss}
 C {lab_wire.sym} 260 900 0 0 {name=l18 lab=smp_x}
 C {lab_pin.sym} 720 900 0 1 {name=l19 lab=smp}
 C {lab_pin.sym} 860 900 0 0 {name=l20 lab=smp_x}
@@ -524,3 +571,15 @@ C {lab_wire.sym} 260 1200 0 0 {name=l23 lab=az_x}
 C {lab_pin.sym} 720 1200 0 1 {name=l24 lab=az}
 C {lab_pin.sym} 860 1200 0 0 {name=l25 lab=az_x}
 C {lab_wire.sym} 1220 1200 0 0 {name=l26 lab=az_y}
+C {ipin.sym} -200 1590 0 0 {name=p18 lab=arm_in}
+C {ipin.sym} -200 1480 0 0 {name=p19 lab=level}
+C {lab_pin.sym} -40 1390 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -40 1640 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1440 0 0 {name=M_STOP_P1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 160 1440 0 0 {name=M_STOP_P2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 140 1440 0 0 {name=l31 lab=arm_in}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1530 0 0 {name=M_STOP_N1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1590 0 0 {name=M_STOP_N2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 300 1500 0 1 {name=l32 lab=stop_b}
+C {lab_pin.sym} 20 960 0 1 {name=l33 lab=smp_stack}
+C {lab_pin.sym} 20 1560 0 1 {name=l34 lab=stop_stack}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -35,6 +35,12 @@ T {az_in} -55 114 0 0 0.15 0.15 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=clk_in dir=in}
 L 7 -80 140 -60 140 {}
 T {clk_in} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=arm_in dir=in}
+L 7 -80 160 -60 160 {}
+T {arm_in} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=level dir=in}
+L 7 -80 180 -60 180 {}
+T {level} -55 174 0 0 0.15 0.15 {}
 B 5 77.5 -2.5 82.5 2.5 {name=en dir=out}
 L 7 80 0 60 0 {}
 T {en} 55 -6 0 1 0.15 0.15 {}
@@ -63,4 +69,4 @@ B 5 77.5 157.5 82.5 162.5 {name=cmp_clk dir=out}
 L 7 80 160 60 160 {}
 T {cmp_clk} 55 154 0 1 0.15 0.15 {}
 T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
-T {@name} 0 185 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 205 0 0 0.2 0.2 {hcenter=true}

@@ -1,8 +1,9 @@
 * Stand-in bias for the wake measures: vbn settles last, 1.5 us after release.
 * Power-down is released at 1 us; each line steps to its final level at the time given.
-.subckt bias vdd vss en en_b vbn vref
+.subckt bias vdd vss en en_b vbn vref vlevel
 vng ng vss pwl(0 0 1.3u 0 1.301u 0.7)
 vvbn vbn vss pwl(0 0 2.5u 0 2.501u 0.69)
+vvlevel vlevel vss pwl(0 0 1.8u 0 1.801u 1.15)
 vvref vref vss pwl(0 0 2.0u 0 2.001u 0.9)
 * nodes that the bench starts from zero
 rpg pg vss 1meg
@@ -11,7 +12,7 @@ rsu su vss 1meg
 rsx sx vss 1meg
 rdtop dtop vss 1meg
 .ends bias
-.subckt drivers vdd vss en_in rst_in sel_in smp_in az_in clk_in en en_b rst_b sel smp smp_b az az_b cmp_clk
+.subckt drivers vdd vss en_in rst_in sel_in smp_in az_in clk_in arm_in level en en_b rst_b sel smp smp_b az az_b cmp_clk
 ren en_in en 1
 rsel sel_in sel 1
 rsmp smp_in smp 1

@@ -27,7 +27,8 @@ bflag clip vss v=v(vdd, vss) * ((v(y_o, vss) > 1.351) + (v(y_e, vss) > 1.451) > 
 .ends clip
 
 * Stand-in bias: the stand-in core draws nothing from vbn.
-.subckt bias vdd vss en en_b vbn vref
+.subckt bias vdd vss en en_b vbn vref vlevel
 rvbn vbn vss 1meg
 rvref vref vss 1meg
+rvlevel vlevel vss 1meg
 .ends bias

@@ -52,7 +52,8 @@ vsense7 sense7 vss 0.10
 .ends stand_in_wta_odd
 
 * Stand-in bias: the stand-in core draws nothing from vbn.
-.subckt bias vdd vss en en_b vbn vref
+.subckt bias vdd vss en en_b vbn vref vlevel
 rvbn vbn vss 1meg
 rvref vref vss 1meg
+rvlevel vlevel vss 1meg
 .ends bias

@@ -15,7 +15,8 @@ rq_b q_b vss 1meg
 .ends stand_in_comparator
 
 * Stand-in bias: the stand-in core draws nothing from vbn.
-.subckt bias vdd vss en en_b vbn vref
+.subckt bias vdd vss en en_b vbn vref vlevel
 rvbn vbn vss 1meg
 rvref vref vss 1meg
+rvlevel vlevel vss 1meg
 .ends bias

@@ -5,27 +5,40 @@
 * of the group's inputs, and the ceilings, tie bands, flag trips (as winner
 * inputs) and comparator trip below. Above a linear level of 2.0 V the CDS
 * output falls by cds_droop per volt, which the three and ten times channels
-* straddle.
+* straddle. The level cell's reference is level_trip above vref, level rises
+* level_delay after the larger y crosses it, and with arm high smp and smp_b
+* turn off smp_delay and smpb_delay after level, each with a 1 ns edge.
 .param ceiling_even=1.47 ceiling_odd=1.45 tie_even=0.02 tie_odd=0.03
 .param trip_even=1.40 trip_odd=1.42 cmp_offset=-0.003
 .param gain_even=0.95 shift_even=0.05 gain_odd=1.02 shift_odd=-0.0216
 .param cds_ceiling=1.55 cds_droop=0
+.param level_trip=0.2 level_delay=40n smp_delay=5n smpb_delay=15n
 .param slope={max(tie_even,tie_odd)/ln(2)}
 
-.subckt drivers vdd vss en_in rst_in sel_in smp_in az_in clk_in en en_b rst_b sel smp smp_b az az_b cmp_clk
+.subckt drivers vdd vss en_in rst_in sel_in smp_in az_in clk_in arm_in level en en_b rst_b sel smp smp_b az az_b cmp_clk
 ben en vss v = v(en_in, vss)
 benb en_b vss v = v(vdd, vss) - v(en_in, vss)
 brstb rst_b vss v = v(vdd, vss) - v(rst_in, vss)
 bsel sel vss v = v(sel_in, vss)
-bsmp smp vss v = v(smp_in, vss)
-bsmpb smp_b vss v = v(vdd, vss) - v(smp_in, vss)
+bsmp smp vss v = v(smp_in, vss) * (1 - v(stop_smp, vss) / v(vdd, vss))
+bsmpb smp_b vss v = v(vdd, vss) - v(smp_in, vss) * (1 - v(stop_smpb, vss) / v(vdd, vss))
 baz az vss v = v(az_in, vss)
 bazb az_b vss v = v(vdd, vss) - v(az_in, vss)
 bclk cmp_clk vss v = v(clk_in, vss)
+bstop stop vss v = v(vdd, vss) * (v(arm_in, vss) > v(vdd, vss) / 2) * (v(level, vss) > v(vdd, vss) / 2)
+astop [stop] [stop_d] stop_adc
+asmpdelay stop_d stop_smp_d smp_delay_model
+asmpbdelay stop_d stop_smpb_d smpb_delay_model
+astopdac [stop_smp_d stop_smpb_d] [stop_smp stop_smpb] stop_dac
+.model stop_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model smp_delay_model d_buffer(rise_delay={smp_delay} fall_delay={smp_delay})
+.model smpb_delay_model d_buffer(rise_delay={smpb_delay} fall_delay={smpb_delay})
+.model stop_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
 .ends drivers
 
-.subckt bias vdd vss en en_b vbn vref
+.subckt bias vdd vss en en_b vbn vref vlevel
 bvref vref vss v = 0.88 * v(en, vss) / v(vdd, vss)
+bvlevel vlevel vss v = (0.88 + level_trip) * v(en, vss) / v(vdd, vss)
 bvbn vbn vss v = 0.7 * v(en, vss) / v(vdd, vss)
 .ends bias
 
@@ -94,3 +107,14 @@ adec [held_d] [dec] stand_in_dac
 bclip clip vss v = v(vdd, en_b) * ((v(y_e, vss) > gain_even * trip_even + shift_even)
 + + (v(y_o, vss) > gain_odd * trip_odd + shift_odd) > 0)
 .ends clip
+
+* level follows the larger y against vlevel, level_delay late
+.subckt level vdd vss vbn en_b y_e y_o vlevel level
+babove above vss v = v(vdd, en_b) * (max(v(y_e, vss), v(y_o, vss)) > v(vlevel, vss))
+aabove [above] [above_d] level_adc
+alate above_d late_d level_delay_model
+alevel [late_d] [level] level_dac
+.model level_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model level_delay_model d_buffer(rise_delay={level_delay} fall_delay={level_delay})
+.model level_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=1n t_fall=1n)
+.ends level

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 7 -80 0 -60 0 {}
+T {vdd} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 7 -80 20 -60 20 {}
+T {vss} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vbn dir=in}
+L 7 -80 40 -60 40 {}
+T {vbn} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=en_b dir=in}
+L 7 -80 60 -60 60 {}
+T {en_b} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=y_e dir=in}
+L 7 -80 80 -60 80 {}
+T {y_e} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=y_o dir=in}
+L 7 -80 100 -60 100 {}
+T {y_o} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vlevel dir=in}
+L 7 -80 120 -60 120 {}
+T {vlevel} -55 114 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=level dir=out}
+L 7 80 0 60 0 {}
+T {level} 55 -6 0 1 0.15 0.15 {}
+T {@symname} 0 -35 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
