@@ -41,7 +41,7 @@ The sign-off corners pair the slow process with low supply and cold, and the fas
 Results
 -------
 
-The run of this revision: ``make crossings`` on 8 cores. The block benches (decide, fpn, wake, stab, sleep, clip) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran the nominal circuit at 7.3 and 7.8 pixels, which lie on either side of the delta flip at 7.5, at the nominal light and at three and ten times it. Every row held at every crossing, and no block needed a change. The clip figures below came from the clip bench's earlier form, a DC sweep of each winner, which was later replaced by a slow ramp because the sweep took 80 s a run on the extracted core; at tt the ramp reads the trip 7 mV higher.
+The run of this revision: ``make crossings`` on 8 cores, with the core extracted from its layout and the other blocks from their schematics. The block benches (decide, fpn, wake, stab, sleep, clip, level) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran at 7.3 and 7.8 pixels, on either side of the delta flip at 7.5, with every light and mode of its rows: the nominal light, 1.2, 1.4, 1.6, 3 and 10 times it in the fixed mode, and in auto mode the dark, 0.1, 1, 30, 100 and 150 times. Every row held at every crossing, and no block needed a change. The stop delay is longest at ff_passives_high, where the MIM capacitors are high and the bias unit is small.
 
 .. list-table::
    :header-rows: 1
@@ -60,54 +60,72 @@ The run of this revision: ``make crossings`` on 8 cores. The block benches (deci
      - 2
      - 2
    * - detector margin, V
-     - 0.919
-     - 0.720
-     - 0.741
-     - 0.898
-     - 0.720
+     - 0.920
+     - 0.706
+     - 0.735
+     - 0.895
+     - 0.706
    * - fpn, mV rms (5)
-     - 0.64
-     - 0.78
-     - 0.55
-     - 0.82
-     - 0.82
-   * - wake settling, us (2)
-     - 0.90
      - 0.60
-     - 0.53
-     - 1.01
-     - 1.01
+     - 0.72
+     - 0.48
+     - 0.71
+     - 0.72
+   * - wake settling, us (2)
+     - 1.03
+     - 0.69
+     - 0.61
+     - 1.16
+     - 1.16
    * - I_REF 2 us after release, uA (2)
-     - 4.82
-     - 8.37
-     - 6.69
-     - 6.00
-     - 4.82
+     - 5.25
+     - 8.81
+     - 7.23
+     - 6.35
+     - 5.25
    * - CDS phase margin, deg (60)
-     - 86.2
-     - 84.7
-     - 83.5
-     - 86.6
-     - 83.5
-   * - WTA phase margin, deg (45)
-     - 60.4
-     - 61.0
-     - 65.2
-     - 59.9
-     - 59.9
+     - 72.1
+     - 68.9
+     - 68.4
+     - 74.1
+     - 68.4
+   * - winner-take-all phase margin, deg (45)
+     - 60.3
+     - 63.7
+     - 66.4
+     - 60.3
+     - 60.3
    * - sleep current, uA (5)
-     - 0.0012
-     - 0.054
-     - 0.0008
-     - 0.058
-     - 0.058
-   * - clip flag headroom, mV (10)
-     - 41.5
-     - 45.3
-     - 44.3
-     - 31.3
-     - 31.3
-   * - n_I at 7.3 and 7.8, bins off (0)
+     - 0.001
+     - 0.070
+     - 0.001
+     - 0.076
+     - 0.076
+   * - flag headroom, mV (10)
+     - 54.5
+     - 75.1
+     - 59.6
+     - 58.9
+     - 54.5
+   * - flag tracking loss, mV (10)
+     - 3.0
+     - 1.7
+     - 1.7
+     - 7.0
+     - 7.0
+   * - level trip above vref, V (0.19 to 0.30)
+     - 0.264 to 0.271
+     - 0.213 to 0.220
+     - 0.217 to 0.223
+     - 0.262 to 0.268
+     - 0.213 to 0.271
+   * - stop delay, ns (100)
+     - 52.2
+     - 56.4
+     - 41.1
+     - 70.6
+     - 70.6
+   * - fix, bins off at 7.3 and 7.8 (0)
      - 0
      - 0
      - 0
@@ -119,11 +137,39 @@ The run of this revision: ``make crossings`` on 8 cores. The block benches (deci
      - 13.7
      - 13.7
      - 13.7
-   * - three and ten times the light
-     - error, bright
-     - error, bright
-     - error, bright
-     - error, bright
-     - no silent miss
-
-The active power over the eight fixes at nominal light was 0.216 to 0.251 mW, the highest at ff_hot_low.
+   * - active power, mW (0.9)
+     - 0.227
+     - 0.262
+     - 0.240
+     - 0.241
+     - 0.262
+   * - silent misses at 3 and 10 times (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - off the bin unflagged at 1.2, 1.4, 1.6 times (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - auto mode, bins off at 0.1, 1 and 30 times (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - auto mode, nominal fix time, us (20)
+     - 13.2
+     - 10.2
+     - 12.0
+     - 11.1
+     - 13.2
+   * - auto mode, silent misses in the dark, 100 and 150 times (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0

@@ -92,6 +92,9 @@ Analog slice (``slice`` in ``spice/slice.spice``):
    * - cmp_clk
      - in
      - comparator clock, low resets the StrongARM latch
+   * - arm
+     - in
+     - 1 lets level open the sampling switches at once, in auto mode
    * - win_e[7:0], win_o[7:0]
      - out
      - winner lines of the even and odd groups, rail to rail
@@ -100,7 +103,10 @@ Analog slice (``slice`` in ``spice/slice.spice``):
      - 1 when y_O > y_E, held by the SR latch between clocks, 0 in power-down
    * - clip
      - out
-     - 1 when a winner's input device is within about 50 mV of leaving saturation
+     - 1 when a winner's input device is within about 70 mV of leaving saturation
+   * - level
+     - out
+     - 1 while the larger winner is above vlevel, vref + 0.132 vdd
 
 The control inputs go through the slice's own inverter buffers (the drivers cell), so they can come straight from standard cells. Each output line drives about 10 fF in the benches.
 
@@ -124,11 +130,17 @@ Controller (``spotloc_ctrl`` in ``rtl/spotloc_ctrl.sv``):
      - asynchronous, synchronised by two registers. Seen only in sleep, so a start during a fix is ignored. Held high, it starts fixes back to back.
    * - fast
      - in
-     - 1 selects the 5 us exposure, sampled when the fix starts
+     - 1 selects the 5 us exposure, sampled when the fix starts. In auto mode it sets the longest exposure to 50 clocks.
+   * - auto
+     - in
+     - 1 lets the light end the exposure (auto mode), sampled when the fix starts
    * - win_e[7:0], win_o[7:0], dec, clip
      - in
      - from the slice, registered at the end of the fix
-   * - en, rst, sel, smp, az, cmp_clk
+   * - level
+     - in
+     - from the slice, asynchronous, through two registers
+   * - en, rst, sel, smp, az, arm, cmp_clk
      - out
      - to the slice, registered
    * - n_i[4:0]
@@ -145,7 +157,10 @@ Controller (``spotloc_ctrl`` in ``rtl/spotloc_ctrl.sv``):
      - with valid: a line pattern that no single spot gives (no hot line in a group, among others), or clip
    * - bright
      - out
-     - with valid: the fix ended with a clipped winner, so the light was too strong
+     - with valid: the fix ended with a clipped winner, or in auto mode with an exposure too short to trust, so the light was too strong
+   * - expo[8:0]
+     - out
+     - with valid: the clocks that the CDS integrated, from az opening to smp falling or to the edge that first sampled level high. 98 in the fixed mode (48 with fast).
 
 ``model/spotloc_macro.sv`` joins the controller to the real-number model of the slice, with the spot position and light as real inputs. It is the view in which a system is simulated.
 
@@ -207,6 +222,48 @@ valid rises 13.7 us after en (8.7 us with fast = 1), 14.05 us after start with t
 The bias must be settled before the reset sample, 2.7 us after en. It settles to 2 % in 0.74 us at tt and 0.90 us at ss_cold from the zero-current state, and the start-up leg brings the reference current up without help.
 
 .. image:: wake.png
+
+Automatic exposure
+------------------
+
+With auto high at start the light ends the exposure. During EXPOSE the CDS outputs follow their pixels, so the winner-take-all outputs y_E and y_O rise with the two groups' brightest pixels. The level cell compares each of them with vlevel and raises level when the larger one passes it:
+
+.. math::
+
+   V_{level} = V_{ref} + V_T, \qquad V_T = 0.132 \, V_{dd}
+
+vlevel is a tap of the same res_high_po divider that gives vref (L = 100 below vref, 26 between vref and vlevel, 73 above), so V_T follows the supply and vref by a resistor ratio. It is 0.214 V at ss_cold, 0.238 V at tt and 0.262 V at ff_hot. Each group has its own comparator (a standard-Vt 4/2 pair on lvt pfet mirrors), so the trip is the larger winner exactly, and a NAND of the two gives level. Every fix then ends with the brightest winner about V_T above vref, whatever the light, and the decision margin and the same-parity gap no longer scale with it.
+
+The controller raises arm one clock after az opens and drops it one clock after smp falls. While arm is high, level opens the sampling switches through the drivers at once (smp = smp_in and not (level and arm)). The stop takes at most 58 ns from the column crossing the trip to both sampling gates off, of which the level cell and the drivers take under 44 ns. The controller sees level through two registers and leaves EXPOSE, so HOLD starts about 0.2 to 0.3 us after the analog stop. At the longest exposure (MaxExposeClocks, 400 clocks by default, 50 with fast) the fix goes on as in the fixed mode.
+
+::
+
+   clk      _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ... _|‾|_|‾|_|‾|_
+   rst      ‾‾‾\____________________________________ ... ____________
+   az       ‾‾‾‾‾‾‾‾‾‾\_____________________________ ... ____________
+   arm      ____________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+   y max    ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾ rises with the light ‾‾‾‾‾‾‾‾‾‾‾‾‾
+   level    ___________________________ ... ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   smp_int  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾\_____________________
+   smp      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________
+            |rst falls |az opens |arm      level stop  |EXPOSE ends, 2 clocks later
+
+expo reads the clocks from az opening to the edge that first sampled level high, which lies up to one clock after the stop, so the light is about
+
+.. math::
+
+   L \approx \frac{V_T}{0.8 \, S \, T_{clk} \, \mathrm{expo}}
+
+with S the photodiode's swing per microsecond at the nominal light (0.040 V/us at tt). A fix in auto mode takes 3.7 us plus EXPOSE, which lasts expo + 5 clocks when level ends it. At the nominal light that is 11.6 us at tt (expo 74), and at the longest exposure 43.7 us, so 50k fixes/s hold down to about 0.6 times the nominal light at ss_cold.
+
+.. image:: expo_light.png
+
+A fix is too short to trust when level is first sampled high on the edge on which arm rises or the one after it (ShortClocks = 1). Above about 90 times the light the brightest pixels lose more than 0.66 V of pd before az opens and never reach vlevel, and a dimmer neighbour trips level instead. Such a fix ends with error and bright set. At 30 times the light level trips two to three clocks after arming, and the fix gives the ideal bin.
+
+Light range
+~~~~~~~~~~~
+
+In auto mode CI holds the ideal bin at 0.1 and 30 times the nominal light (4.2 and 7.8 pixels, every corner), and no silent miss in the dark and at 100 and 150 times (8.1 pixels). The model holds the ideal bin at every position from 1.0 to 14.0 more than 0.15 pixel from a bin edge at 0.1, 0.3, 1, 3, 10 and 30 times. The sweep of ``make light`` over 0.03 to 300 times, both modes and four positions is recorded in ``doc/light.rst``.
 
 Results
 -------

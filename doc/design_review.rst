@@ -208,3 +208,136 @@ A fresh reader worked the real-number model and the logic bench against the tran
      - low
      - The readout block run has a channel at three times the light, the ceiling is the highest bright output, and the fall is listed among the model's limits. bright_silent runs at every corner.
      - model bench at ff_hot: ceiling 1.7672 V from the three-times channel, against 1.769 V on transistors, and a fall of 61.7 mV to ten times. The model test bright_ceiling checks the choice. bright_silent at ff_hot, 4.2 and 7.8, three and ten times the light: all four fixes ended in error with bright set.
+
+Review of the signed-off slice
+------------------------------
+
+The slice with the core drawn, the model, the controller and its flow was read as at a design review and run at held-out positions, spot sizes, light levels and back-to-back fixes on the extracted core. SR2, SR4, SR5 and SR6 are findings on the core's layout, which is redrawn together with the columns and the bias, so they stay open here with the part that will carry the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - SR1
+     - decide fed vbn from an ideal 1 uA, and stab used an ideal 1 uA, an ideal vref, an ideal source on the winner-take-all input device's source and a winner with no source impedance, so the decide row and both stability rows were judged 23 to 36 % away from the bias cell's current.
+     - high
+     - Both benches run the slice's bias cell. In stab the CDS output drives the real core, whose even winner it is, so the winner-take-all loop is driven through the CDS and the CDS sees the real input device with its tail. That cut the CDS margin to 60.1 degrees at ff_hot, and a 60 fF MIM capacitor (C_COMP) on each CDS output restored it.
+     - decide: 2 of 2 in all 60 samples before and after, with the smallest y_O - y_E at the decision 11.7 mV before and 10.5 mV after (``signoff sim signoff/core.toml decide --corner tt,ss_cold,ff_hot --samples 20``, before on the ideal source). stab, worst phase, tt / ss_cold / ff_hot: CDS 85.4 / 86.6 / 85.6 degrees before, 61.7 / 64.3 / 60.1 on the bias cell with the real core, 70.2 / 72.2 / 68.2 with C_COMP; winner-take-all loop 60.5 / 67.6 / 59.8 before and 60.7 / 62.1 / 61.1 after (``signoff sim signoff/spotloc.toml stab``). In the core's own configuration decide now runs the bias cell's schematic, which has no layout yet, so that row stands open in the pending list until the bias is drawn.
+   * - SR2
+     - The two hold capacitors lie over input devices o3 and e4 and both followers (capm.10), and ino3 and ino4 carry 13.53 fF against 11.27 fF.
+     - high
+     - Open: the core's layout is redrawn with the columns and the bias, with a KLayout check of our own for capm over devices.
+     - none yet
+   * - SR3
+     - The flag rose with about 45 mV left on the winner's input device, where y had already lost part of the difference between the groups.
+     - medium
+     - The clip bench ramps both winners together, one 50 mV behind the other, and the new clip_tracking row holds the loss of that lead at the flag to 10 mV. The flag comparator's pair went from 2:1 to 4:1, so it trips with about 70 mV left. Fixed-mode fixes at 1.2, 1.4 and 1.6 times the light form the bright_edge row.
+     - clip_tracking, 20 samples at every corner: at most 4.4 mV (5.9 / 4.1 / 12.1 mV with the nominal devices before the change). clip_headroom at least 58 mV. bright_edge at ss_cold and ff_hot, 4.2 and 7.8: the ideal bin at 1.2 times, error with bright from 1.4 times at ss_cold and at 1.6 times at ff_hot, none off with error low.
+   * - SR4
+     - The comparator's drain buses run in a fixed order (extracted offset +0.54 mV against -0.05 mV).
+     - medium
+     - Open: the buses cross at the centre when the core is redrawn.
+     - none yet
+   * - SR5
+     - en_b runs beside vbn for the full length, and the odd tail couples 10.15 fF to vbn against 1.56 fF for the even.
+     - medium
+     - Open: a vss track between them and equal neighbours for both tails when the core is redrawn.
+     - none yet
+   * - SR6
+     - The supplies enter the core through one small metal1 pin each.
+     - medium
+     - Open: metal4 straps with pins on both sides when the core is redrawn.
+     - none yet
+   * - SR7
+     - Lesser bench items: the fix step, vbn's load in wake, the autozero switch order, the flow's DRC and antenna counts, and the model's clip run.
+     - low
+     - The two decisive fixes of the flip bracket were rerun with a 0.5 ns step. wake loads vbn with every unit gate of the slice (112 with the level cell, 106 before it). The CDS sheet now says that f joins out one gate delay before the x and vref pfets open, the order that the drivers give. The flow reads both counts from 6_final.odb. The clip block run takes the readout run's vref.
+     - At tt, 7.4875 gives n_I 14 and 7.5 gives 15 with both a 10 ns and a 0.5 ns largest step, and y_O - y_E at the decision agrees within 0.001 mV (3.429 and 3.428 mV at 7.4875; ``signoff sim`` of the fix deck with each step, outside CI). fpn after the note, every corner: as in the results table. The flow reads DRC 0 and antenna 0 from the final database, and 5 on a database with one cell moved over another. The model's clip trip moved by under 2 mV.
+
+Review of the plan for automatic exposure
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - AE1
+     - With V_T at 0.62 of the clip threshold, a nominal-light fix in auto mode would take about 14.8 us.
+     - medium
+     - V_T from a tap of the vref divider, 0.132 vdd.
+     - auto_fix_time at tt, 4.2 and 7.8: 11.6 us, against 20. With the nominal light at ss_cold and ff_hot (make light) the fix takes 12.0 and 10.8 us.
+   * - AE2
+     - The new rows would exceed the CI budget.
+     - medium
+     - 0.1 times the light at two positions only, the fix run stopped 80 ns after valid, the light between the ends from the model, and the full sweep outside CI (make light).
+     - CI time and core-minutes in the README.
+   * - AE3
+     - Above about 90 times the light a dimmer pixel trips level, and n_I came out two bins off with error low.
+     - medium
+     - bright and error when level is already high at arming or is first sampled high one clock after it.
+     - auto_silent, every corner, 8.1 pixels: in the dark error with no hot line, at 100 and 150 times error with bright, never silently off. The logic bench forces level at and after arming.
+   * - AE4
+     - In auto mode the fix rate falls under 50k fixes/s at low light.
+     - low
+     - The longest exposure is the controller's parameter MaxExposeClocks, and the datasheet gives the fix time against the light.
+     - datasheet plot of expo and fix time against light (model, with the make light fixes).
+   * - AE5
+     - Drawn leaves would lose the estimated wires between blocks.
+     - low
+     - Open: the estimates move into the slice netlist as each leaf is drawn.
+     - none yet
+
+Review of the level cell and the stop path
+------------------------------------------
+
+The design of the level cell, the threshold, the stop path and the controller's auto mode was reviewed by a fresh reader before it was built, with one-column stop loops and probes of whole-slice fixes at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - LR1
+     - An nfet pair with pfet_01v8 W=1 L=2 mirror loads had 18 mV across the input device at ss_cold with vlevel at 0.99 V, and level never rose.
+     - high
+     - pfet_01v8_lvt W=6 L=3 mirrors in weak inversion, a standard-Vt 4/2 pair and a second stage whose pfet has the mirror's W/L.
+     - level bench, 20 samples at ss_cold: the input device keeps 352 to 367 mV, and every sample trips.
+   * - LR2
+     - With V_T at 0.12 vdd and y 13.6 mV above its input, the winner's input at the trip gave a same-parity gap of 43.9 mV at ss_cold, under the 46 mV wanted.
+     - medium
+     - V_T at 0.132 vdd. The level_trip row holds the input-referred trip between 0.19 V (a gap of 46 mV) and 0.30 V (the held peak at 30 times under the flag).
+     - level_trip, 20 samples: 0.239 to 0.248 V at tt, 0.217 to 0.227 V at ss_cold, 0.261 to 0.271 V at ff_hot. auto_bins at 0.1 times, 4.2 and 7.8: the ideal bin at every corner.
+   * - LR3
+     - At ss_cold and 120 times the light y crosses the trip 3 to 4 ns after arming, so "high at arming" alone misses it, while at ff_hot and 30 times it crosses 108 ns after arming and must stay valid.
+     - medium
+     - ShortClocks = 1: level first sampled high on the arming edge or the next one is too short. The level cell and drivers take under 70 ns.
+     - level cell plus drivers, worst over 20 samples: 39.6 / 43.9 / 37.1 ns at tt / ss_cold / ff_hot. auto_bins at 30 times (ideal bin, expo 3 to 4) and auto_silent at 100 and 150 times (error with bright, expo 2) at every corner.
+   * - LR4
+     - The 100 ns figure left out the CDS lag and the sampling pfet, which stays on until smp_b rises.
+     - low
+     - level_delay runs from the column-referred crossing, through a real pixel and CDS stage at 30 times the light, to both sampling gates off.
+     - level_delay, 20 samples: at most 56.3 / 53.1 / 58.2 ns at tt / ss_cold / ff_hot, against 100.
+   * - LR5
+     - expo counted the clocks in EXPOSE, three times the real exposure at 30 times the light.
+     - low
+     - expo counts from az opening to smp falling, or to the edge that first sampled level high (98 in the fixed mode).
+     - logic bench checks expo in every fix. Whole-slice fixes at tt, 7.3 pixels: 249, 76, 26 and 4 clocks at 0.3, 1, 3 and 30 times against the model's 252, 76, 26 and 3.
+   * - LR6
+     - The design gave no CI cost.
+     - low
+     - As AE2.
+     - CI time and core-minutes in the README.

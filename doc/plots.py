@@ -166,10 +166,82 @@ def plot_wake():
     small(fig, "wake.png")
 
 
+# EXPOSURE AGAINST LIGHT
+# The model's expo at 7.3 pixels from the sign-off run, and the transistor
+# fixes of make light in auto mode at 7.8 pixels. A fix takes 3.7 us besides
+# EXPOSE, which lasts expo + 5 clocks when level ends it and expo + 2 at the
+# longest exposure.
+
+LIGHT_RUNS = ROOT / "build/light/runs/spec/fix"
+
+
+def model_expo(corner):
+    path = need(RUN / "model" / corner / "model_sim" / "expo.log")
+    rows = re.findall(rf"(?m)^expo ({NUMBER}) ({NUMBER}) (\d+) (\d+) ([01]) ([01])$", path.read_text())
+    if len(rows) < 10:
+        raise MissingRun(f"{path} holds {len(rows)} exposures")
+    return [(float(light), int(expo), error == "1") for _, light, expo, _, error, _ in rows]
+
+
+def light_fixes(corner, spot=7.8):
+    points = []
+    for deck in sorted(LIGHT_RUNS.glob(f"{corner}_*/run.sp")):
+        text = deck.read_text()
+        settings = dict(re.findall(rf"(?m)^\.param (\w+)=({NUMBER})$", text.split(".include cells.spice")[0]))
+        if float(settings.get("auto", 0)) != 1 or float(settings.get("spot", -1)) != spot:
+            continue
+        log = deck.with_name("run.log")
+        if not log.is_file():
+            continue
+        log_text = log.read_text()
+        if not re.search(r"(?m)^t_fix_us = ", log_text):
+            continue
+        points.append((float(settings["gain"]), figure_in(log_text, "expo", log), figure_in(log_text, "t_fix_us", log),
+                       figure_in(log_text, "error_flag", log)))
+    if not points:
+        raise MissingRun(f"no auto-mode fixes at {corner} under {LIGHT_RUNS}; run make light first")
+    return points
+
+
+def fix_time(expo, longest=398):
+    return 3.7 + 0.1 * (expo + (2 if expo >= longest else 5))
+
+
+def plot_expo():
+    fig, axes = plt.subplots(1, 2, figsize=(8.0, 3.2))
+    reading, timing = axes
+    for corner in CORNERS:
+        rows = model_expo(corner)
+        lights = [light for light, _, _ in rows]
+        reading.plot(lights, [expo for _, expo, _ in rows], color=COLOURS[corner], linewidth=1, label=f"model {corner}")
+        timing.plot(lights, [fix_time(expo) for _, expo, _ in rows], color=COLOURS[corner], linewidth=1,
+                    label=f"model {corner}")
+        points = light_fixes(corner)
+        reading.plot([p[0] for p in points if not p[3]], [p[1] for p in points if not p[3]], MARKERS[corner],
+                     color=COLOURS[corner], markersize=5, markerfacecolor="none", label=f"transistors {corner}")
+        timing.plot([p[0] for p in points], [p[2] for p in points], MARKERS[corner], color=COLOURS[corner],
+                    markersize=5, markerfacecolor="none")
+    for axis in axes:
+        axis.set_xscale("log")
+        axis.set_xlabel("light (times the nominal spot)")
+        axis.grid(alpha=0.3, which="both")
+    reading.set_yscale("log")
+    reading.set_ylabel("expo (clocks)")
+    reading.set_title("expo in auto mode (model 7.3, transistors 7.8)", fontsize=9)
+    reading.legend(fontsize=6)
+    timing.axhline(20, color="black", linestyle="--", linewidth=0.8, label="20 us, 50k fixes/s")
+    timing.set_ylabel("power-down release to valid (us)")
+    timing.set_title("fix time in auto mode", fontsize=9)
+    timing.legend(fontsize=7)
+    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    small(fig, "expo_light.png")
+
+
 def main():
     plot_model()
     plot_flip()
     plot_wake()
+    plot_expo()
 
 
 if __name__ == "__main__":
