@@ -19,18 +19,18 @@ class SweepMissing(RuntimeError):
 
 
 def run_settings(deck):
-    lines = deck.read_text().splitlines()
-    corner = re.match(r"\* run at (\S+),", lines[0])
-    if not corner:
-        raise SweepMissing(f"no corner in the first line of {deck}")
+    # The run folder starts with the corner's name; the deck names only its process.
+    corner = next((name for name in CORNERS if deck.parent.name.startswith(f"{name}_")), None)
+    if corner is None:
+        raise SweepMissing(f"no corner in the name of {deck.parent}")
     settings = {}
-    for line in lines[1:]:
+    for line in deck.read_text().splitlines():
         if line.startswith(".include cells.spice"):
             break
         found = re.fullmatch(rf"\.param (\w+)=({NUMBER})", line.strip())
         if found:
             settings[found[1]] = float(found[2])
-    return corner[1], settings
+    return corner, settings
 
 
 def run_result(log):

@@ -6,15 +6,18 @@ A hard macro in SKY130 that finds the centre of a light spot on a row of 16 phot
 
 where dec is 1 when the odd winner is brighter. n_I runs from 0 to 29, and the ideal result is floor(2x) for a spot at x. A beta-multiplier bias serves every block, and every block is off in sleep.
 
-A clipped-winner flag watches both winner-take-alls. Once a winner's input device is within about 50 mV of leaving saturation, its output no longer follows the pixel, and under stronger light two pixels of a group reach the CDS ceiling together. The controller then sets error (n_i reads 31) and its output bright, which automatic exposure control can use later. In the dark no line is hot and error is set too.
+A clipped-winner flag watches both winner-take-alls. It rises while a winner's input device still has about 70 mV before it leaves saturation, before y has lost more than a few millivolts of the difference between the groups. The controller then sets error (n_i reads 31) and its output bright. In the dark no line is hot and error is set too.
+
+In auto mode the light ends the exposure. A level cell compares the larger winner with vlevel = vref + 0.132 vdd, a tap of the vref divider, and once the controller has armed it, level opens the CDS sampling switches through the drivers at once. Every fix then ends with the brightest winner near the same level, so the ideal bin holds from 0.1 to 30 times the nominal light. The controller reports the exposure (expo, in clocks) with n_i, and sets bright and error when the exposure was too short to trust.
 
 ```
   pd[15:0]     16 x pixel ──col──> 16 x cds ──out[even]──> wta8 (even) ──y_e──┐   win_e[7:0]
   (photodiodes)   (3T APS)         (offset-free SC CDS)     ──out[odd]───> wta8 (odd)  ──y_o──┤   win_o[7:0]
                                                                            strongarm ──> dec  (drawn core)
                                                               y_e, y_o ──> clip ──> clip
-       bias (beta multiplier, start-up, vbn, vref) ──> every block
-       drivers <── en rst sel smp az cmp_clk <── spotloc_ctrl (SystemVerilog) ──> n_i[4:0] valid busy error bright
+                                                              y_e, y_o ──> level ──> level (stops smp when armed)
+       bias (beta multiplier, start-up, vbn, vref, vlevel) ──> every block
+       drivers <── en rst sel smp az arm cmp_clk <── spotloc_ctrl (SystemVerilog) ──> n_i[4:0] expo[8:0] valid busy error bright
 ```
 
 The two winner-take-alls and the comparator are drawn in Magic as one core cell (180 x 48.6 um), and every bench simulates its netlist extracted from that layout. The other blocks are simulated from their xschem schematics with estimated wire loads.
