@@ -208,7 +208,7 @@ A fix is started by start and runs through the states below on the 10 MHz clock.
    start    _/‾‾‾\______________________________________________________________
    busy     _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
    en       _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
-   bias     _______/‾‾‾ settled within 0.9 us ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
+   bias     _______/‾‾‾ settled within 1.1 us ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___
    rst      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________________________/‾
    az       _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________________________
    smp      _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
@@ -219,7 +219,7 @@ A fix is started by start and runs through the states below on the 10 MHz clock.
 
 valid rises 13.7 us after en (8.7 us with fast = 1), 14.05 us after start with the synchroniser, within the specification's 20 us. With fast = 1 and a start every 10 us the slice makes 100k fixes/s. From the end of a fix the slice is asleep again one clock later, so sleep current flows whenever no fix runs.
 
-The bias must be settled before the reset sample, 2.7 us after en. It settles to 2 % in 0.74 us at tt and 0.90 us at ss_cold from the zero-current state, and the start-up leg brings the reference current up without help.
+The bias must be settled before the reset sample, 2.7 us after en. It settles to 2 % in 0.85 us at tt and 1.03 us at ss_cold from the zero-current state (vref is the last line, slowed by the 20 x 20 um capacitor on vlevel), and the start-up leg brings the reference current up without help.
 
 .. image:: wake.png
 
@@ -254,7 +254,7 @@ expo reads the clocks from az opening to the edge that first sampled level high,
 
    L \approx \frac{V_T}{0.8 \, S \, T_{clk} \, \mathrm{expo}}
 
-with S the photodiode's swing per microsecond at the nominal light (0.040 V/us at tt). A fix in auto mode takes 3.7 us plus EXPOSE, which lasts expo + 5 clocks when level ends it. At the nominal light that is 11.6 us at tt (expo 74), and at the longest exposure 43.7 us, so 50k fixes/s hold down to about 0.6 times the nominal light at ss_cold.
+with S the photodiode's swing per microsecond at the nominal light (0.040 V/us at tt). A fix in auto mode takes 3.7 us plus EXPOSE, which lasts expo + 5 clocks when level ends it. At the nominal light that is 11.6 us at tt (expo 74), and at the longest exposure 43.7 us, so 50k fixes/s hold down to about half the nominal light at ss_cold (expo 78 at the nominal light, make light).
 
 .. image:: expo_light.png
 
@@ -312,7 +312,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - extracted core in the slice
    * - active power, release to valid
      - 0.9 mW
-     - 0.228 mW
+     - 0.238 mW
      -
      -
      - extracted core in the slice
@@ -321,12 +321,12 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - 2 of 2
      - 2 of 2
      - 2 of 2
-     - extracted core
+     - extracted core, bias schematic
    * - sigma of the core's trip point, 20 samples (stretch)
      - 3 mV
-     - 1.87 mV
-     - 1.88 mV
-     - 2.07 mV
+     - 1.90 mV
+     - 1.96 mV
+     - 2.23 mV
      - extracted core, bias schematic
    * - hot lines with every input at vref, 20 samples
      - 0
@@ -336,45 +336,51 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - extracted core, bias schematic
    * - fixed pattern after CDS, worst of 5 samples
      - 5 mV rms
-     - 0.70 mV
-     - 0.55 mV
-     - 0.84 mV
+     - 0.64 mV
+     - 0.46 mV
+     - 0.76 mV
      - extracted core in the slice
    * - bias settling to 2 % from release
      - 2 us
-     - 0.74 us
-     - 0.90 us
-     - 0.59 us
+     - 0.85 us
+     - 1.03 us
+     - 0.68 us
      - schematic
    * - I_REF 2 us after release, from zero current
      - 2 uA
      - 6.63 uA
      - 5.05 uA
-     - 9.05 uA
+     - 9.06 uA
      - schematic
-   * - CDS loop phase margin, worst phase
+   * - CDS loop phase margin, worst phase, core as load
      - 60 deg
-     - 85.4 deg
-     - 86.6 deg
-     - 85.6 deg
-     - schematic, core as load
-   * - winner-take-all output loop phase margin
+     - 70.2 deg
+     - 72.1 deg
+     - 68.2 deg
+     - schematic and extracted core
+   * - winner-take-all output loop phase margin, driven through the CDS
      - 45 deg
-     - 60.5 deg
-     - 67.6 deg
-     - 59.8 deg
-     - extracted core
+     - 60.7 deg
+     - 62.1 deg
+     - 61.1 deg
+     - schematic and extracted core
    * - dark sleep current
      - 5 uA
      -
      -
-     - 0.057 uA
+     - 0.076 uA
      - extracted core in the slice
    * - winner's headroom when the flag rises, least of 20 samples
      - 10 mV
-     - 36.6 mV
-     - 34.2 mV
-     - 31.6 mV
+     - 59.0 mV
+     - 52.1 mV
+     - 61.0 mV
+     - extracted core, clip and bias schematic
+   * - y_e - y_o lost of a 50 mV lead when the flag rises, most of 20 samples
+     - 10 mV
+     - 3.1 mV
+     - 2.5 mV
+     - 5.5 mV
      - extracted core, clip and bias schematic
    * - fixes over one bin off with error low, 3 and 10 times the light
      - 0
@@ -382,7 +388,49 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - 0
      - 0
      - extracted core in the slice
+   * - fixed mode, 1.2 to 1.6 times: off the bin without error and bright
+     - 0
+     -
+     - 0
+     - 0
+     - extracted core in the slice
+   * - auto mode, n_I against the ideal bin at 0.1 and 30 times
+     - 0 bins
+     - 0
+     - 0
+     - 0
+     - extracted core in the slice
+   * - auto mode, release to valid at the nominal light
+     - 20 us
+     - 11.6 us
+     -
+     -
+     - extracted core in the slice
+   * - auto mode, silent misses in the dark and at 100 and 150 times
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core in the slice
+   * - level trip above vref, winner's input, 20 samples
+     - 0.19 to 0.30 V
+     - 0.239 to 0.248 V
+     - 0.217 to 0.227 V
+     - 0.261 to 0.271 V
+     - extracted core, level and bias schematic
+   * - stop delay, column crossing to both sampling gates off, most of 20 samples
+     - 100 ns
+     - 56.3 ns
+     - 53.1 ns
+     - 58.2 ns
+     - extracted core, pixel, cds, level, drivers schematic
    * - model, positions off the ideal bin, 1.0 to 14.0 in 0.1 steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - model in auto mode, same positions at 0.1 to 30 times
      - 0
      - 0
      - 0
@@ -396,9 +444,9 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - model and extracted core in the slice
    * - light at which the flag rises, spot on a pixel centre
      -
-     - 1.64
-     - 1.42
-     - 1.67
+     - 1.54
+     - 1.31
+     - 1.55
      - model
    * - temporal noise at the decision (estimate)
      - 15 mV
@@ -406,7 +454,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - 1.03 mV rms
      - 1.41 mV rms
      - schematic, ``make noise``
-   * - controller bench around the model, 573 fixes
+   * - controller bench around the model, 672 fixes
      - 0 checks
      - 0
      -
@@ -426,7 +474,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - controller, stock flow
    * - setup and hold slack, 5 % derate
      - 0 ns
-     - 43.5 / 0.164 ns
+     - 42.9 / 0.142 ns
      -
      -
      - controller, slow and fast Liberty
@@ -456,7 +504,7 @@ The model's parameters, from the block runs of the same sign-off run:
    * - CDS gain and residual offset
      - 0.959, +2.3 mV
      - 0.957, +6.2 mV
-     - 0.957, -4.5 mV
+     - 0.956, -4.8 mV
    * - vref
      - 0.890 V
      - 0.799 V
@@ -482,9 +530,17 @@ The model's parameters, from the block runs of the same sign-off run:
      - +0.06 mV
      - +0.88 mV
    * - flag trip, winner input
-     - 1.434 V
-     - 1.204 V
-     - 1.646 V
+     - 1.398 V
+     - 1.173 V
+     - 1.599 V
+   * - level trip on the larger y, above vref
+     - 243 mV
+     - 220 mV
+     - 264 mV
+   * - stop delay from the model's crossing
+     - 41 ns
+     - 46 ns
+     - 37 ns
 
 The CDS residual offset is the same on every pixel, so it moves no result. Every other offset that the block runs show is below 3 mV, and each is carried by sign.
 
@@ -543,7 +599,9 @@ With en low every block is off. The sleep bench holds the slice in power-down in
    * - core (both winner-take-alls and the comparator)
      - 32.5 nA
    * - clipped-winner flag
-     - 17.1 nA
+     - 33.7 nA
+   * - level cell
+     - 3.0 nA
    * - 16 CDS stages
      - 2.8 nA
    * - bias
@@ -553,14 +611,14 @@ With en low every block is off. The sleep bench holds the slice in power-down in
    * - drivers
      - 0.7 nA
    * - slice
-     - 56.7 nA
+     - 76.3 nA
 
 The block figures are read with one of each block on its own supply. The specification allows 5 uA, and its stretch row 1 uA.
 
 Strong light
 ------------
 
-The light is not controlled by the slice, and a later step adds automatic exposure control. Up to the light at which the clipped-winner flag rises, Δ is decided by the light. Above it, the fix ends in error with bright set, and n_i reads 31.
+In the fixed mode the light is not controlled by the slice, and in auto mode the exposure follows it (see Automatic exposure). Up to the light at which the clipped-winner flag rises, Δ is decided by the light. Above it, the fix ends in error with bright set, and n_i reads 31.
 
 .. list-table::
    :header-rows: 1
@@ -571,17 +629,21 @@ The light is not controlled by the slice, and a later step adds automatic exposu
      - ss_cold
      - ff_hot
    * - light, times the nominal
-     - 1.64
-     - 1.42
-     - 1.67
-   * - winner's CDS output above vref
-     - 0.54 V
-     - 0.40 V
-     - 0.67 V
+     - 1.54
+     - 1.31
+     - 1.55
+   * - winner's CDS output above vref, nominal devices
+     - 0.50 V
+     - 0.37 V
+     - 0.62 V
    * - least headroom of the winner's input device, 20 samples
-     - 36.6 mV
-     - 34.2 mV
-     - 31.6 mV
+     - 59.0 mV
+     - 52.1 mV
+     - 61.0 mV
+   * - most of a 50 mV lead lost by y_e - y_o, 20 samples
+     - 3.1 mV
+     - 2.5 mV
+     - 5.5 mV
 
 The light figures come from the model with each corner's block runs, and the headroom from the clip bench on the extracted core with the bias and clip cells. The flag trips below the winner-take-all's own ceiling, and the ceiling is below the level at which two pixels of a group reach the CDS ceiling together.
 

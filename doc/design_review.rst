@@ -51,7 +51,7 @@ Findings of the first review
      - A 5 uA I_REF at tt falls to about 3.2 uA at ss_cold, with under 2x margin on the start-up row.
      - medium
      - Beta multiplier with K = 8 and lvt mirrors, 6.6 uA at tt.
-     - wake bench from the zero-current state: iref_ua 5.05 uA at ss_cold (9.05 at ff_hot) against 2 uA, every line within 2 % in 0.90 us at ss_cold against 2 us. At the crossings the lowest I_REF was 4.82 uA and the slowest settling 1.01 us.
+     - wake bench from the zero-current state: iref_ua 5.05 uA at ss_cold (9.06 at ff_hot) against 2 uA, every line within 2 % in 1.03 us at ss_cold against 2 us (vref is now the last, with vlevel's capacitor on the divider; 0.90 us before it). At the crossings the lowest I_REF was 5.25 uA and the slowest settling 1.16 us.
    * - DR8
      - The flip sensitivity used the photodiode swing, so a flip search stopping at 0.05 pixel spends the whole limit on its own step.
      - medium
@@ -66,7 +66,7 @@ Findings of the first review
      - The 1 uA sleep figure had no leakage count.
      - low
      - Power-down switches in every block, pfet_01v8_hvt in the logic that stays powered.
-     - sleep bench at ff_hot, with one of each block on its own supply: 0.057 uA in all, of which the core 0.032, the clip flag 0.017, the 16 cds 0.0028, the bias 0.0023, the 16 pixels 0.0012 and the drivers 0.0007 uA.
+     - sleep bench at ff_hot, with one of each block on its own supply: 0.076 uA in all, of which the clip flag 0.034 (twice its earlier 0.017 since its comparator pair grew), the core 0.032, the level cell 0.0030, the 16 cds 0.0028, the bias 0.0023, the 16 pixels 0.0012 and the drivers 0.0007 uA.
    * - DR11
      - Dark and tie results were not defined.
      - low
@@ -122,12 +122,12 @@ Review of the first cut
      - The decision margin had no figure, and the core sat near 3.4 mV sigma.
      - medium
      - An offset bench of its own finds each sample's trip. M_A and M_F went from 32 to 64 um2 and the comparator pair from 10 to 40 um2, common centroid in the layout.
-     - core_offset (stretch), 20 samples at every corner, extracted core with the slice's bias cell (MR3): 1.87 mV at tt, 1.88 mV at ss_cold and 2.07 mV at ff_hot, so the stretch row is met. With the ideal 1 uA unit of the earlier bench it read 2.77, 2.21 and 3.39 mV, and three attempts at ff_hot are recorded in the failure notes. The worst offset is now 4.5 mV, 10.5 mV inside the decide row's 15 mV, and decide holds in all 60 samples.
+     - core_offset (stretch), 20 samples at every corner, extracted core with the slice's bias cell (MR3): 1.90 mV at tt, 1.96 mV at ss_cold and 2.23 mV at ff_hot, so the stretch row is met. With the ideal 1 uA unit of the earlier bench it read 2.77, 2.21 and 3.39 mV, and three attempts at ff_hot are recorded in the failure notes. The worst offset is 6.0 mV, 9 mV inside the decide row's 15 mV, and decide holds in all 60 samples, now with the bias cell as well.
    * - FC4
      - Above about three times the nominal light Delta followed the comparator's offset, and at six times every fix run stopped with "timestep too small".
      - high
      - The bench photodiode clamps at ground, a clipped-winner flag (clip cell) was added, and the controller sets error and bright when it is set. The SR latch is cleared in power-down.
-     - bright_silent at every corner, 4.2 and 7.8, three and ten times the light: every fix ends in error with bright set, none is silently off. clip_headroom, with the bias cell (MR3): the flag rises with at least 31.6 mV left on the winner's input device over 20 samples at every corner. dark_lines: no hot line in 60 runs.
+     - bright_silent at every corner, 4.2 and 7.8, three and ten times the light: every fix ends in error with bright set, none is silently off. clip_headroom, with the bias cell (MR3): the flag rises with at least 52.1 mV left on the winner's input device over 20 samples at every corner (31.6 mV before the change of SR3). dark_lines: no hot line in 60 runs.
 
 Review of the clipped-winner flag
 ---------------------------------
@@ -151,8 +151,8 @@ The flag is an architecture change (a new block, a new slice output and a new co
    * - CR2
      - The designed allowance (about 20 mV) was smaller than twice the flag's own offset.
      - medium
-     - The follower runs at half M_F's current density and the comparator pair is sized 2:1, so the flag trips with about 50 mV left, and the pair is W=16 and W=8 at L=2.
-     - clip_headroom row, as above, with a sample sigma of 5.6 to 6.3 mV (bias cell). bins holds at every corner, so the flag never rises at the nominal light.
+     - The follower runs at half M_F's current density and the comparator pair was sized 2:1, so the flag tripped with about 50 mV left (W=16 and W=8 at L=2). Since SR3 the pair is 4:1 (W=32 and W=8) and trips with about 70 mV left.
+     - clip_headroom row, at least 52.1 mV over 20 samples at every corner (bias cell). bins holds at every corner, so the flag never rises at the nominal light.
    * - CR3
      - The five-transistor comparator's low level reaches 0.67 V at ff_hot, where a minimum inverter conducts.
      - medium
@@ -202,7 +202,7 @@ A fresh reader worked the real-number model and the logic bench against the tran
      - The clip, dark and offset benches set vbn from an ideal 1 uA source at every corner, while the bias cell's unit is 0.15 I_REF (0.76 uA at ss_cold, more at ff_hot). The clip trip at ff_hot sat about 40 mV high, so the README's light at which the flag rises (1.9 times at ff_hot) was wrong.
      - medium
      - These benches run the slice's own bias cell. The decide bench stays on a 1 uA source (the bias cell's unit at tt), because the core's own configuration of kind analog holds only the drawn core, and a cell without layout fails its spec there.
-     - clip bench at ff_hot with the bias cell, nominal: trip 1.646 V, 44 mV left on the winner's input device; the model's clip block run gives 1.6457 V. clip_headroom over 20 samples at every corner: at least 36.6 mV at tt, 34.2 mV at ss_cold and 31.6 mV at ff_hot. The light at which the flag rises is now the model's figure at each corner.
+     - clip bench at ff_hot with the bias cell, nominal: trip 1.646 V, 44 mV left on the winner's input device; the model's clip block run gives 1.6457 V. clip_headroom over 20 samples at every corner: at least 36.6 mV at tt, 34.2 mV at ss_cold and 31.6 mV at ff_hot, before the flag was moved (SR3). The light at which the flag rises is now the model's figure at each corner.
    * - MR4
      - Above about three times the light the CDS output falls as light rises (ff_hot, 7.7: 1.769 V at three times, 1.707 V at 9.6 times). The model read its ceiling at ten times, 63 mV low, and bright_silent skipped ff_hot, where the ceiling is only 60 mV above the flag's trip.
      - low
@@ -237,7 +237,7 @@ The slice with the core drawn, the model, the controller and its flow was read a
      - The flag rose with about 45 mV left on the winner's input device, where y had already lost part of the difference between the groups.
      - medium
      - The clip bench ramps both winners together, one 50 mV behind the other, and the new clip_tracking row holds the loss of that lead at the flag to 10 mV. The flag comparator's pair went from 2:1 to 4:1, so it trips with about 70 mV left. Fixed-mode fixes at 1.2, 1.4 and 1.6 times the light form the bright_edge row.
-     - clip_tracking, 20 samples at every corner: at most 4.4 mV (5.9 / 4.1 / 12.1 mV with the nominal devices before the change). clip_headroom at least 58 mV. bright_edge at ss_cold and ff_hot, 4.2 and 7.8: the ideal bin at 1.2 times, error with bright from 1.4 times at ss_cold and at 1.6 times at ff_hot, none off with error low.
+     - clip_tracking, 20 samples at every corner: at most 3.1 / 2.5 / 5.5 mV at tt / ss_cold / ff_hot (5.9 / 4.1 / 12.1 mV with the nominal devices before the change). clip_headroom at least 52.1 mV. bright_edge at ss_cold and ff_hot, 4.2 and 7.8: the ideal bin at 1.2 times, error with bright from 1.4 times at ss_cold and at 1.6 times at ff_hot, none off with error low.
    * - SR4
      - The comparator's drain buses run in a fixed order (extracted offset +0.54 mV against -0.05 mV).
      - medium
@@ -275,7 +275,7 @@ Review of the plan for automatic exposure
      - With V_T at 0.62 of the clip threshold, a nominal-light fix in auto mode would take about 14.8 us.
      - medium
      - V_T from a tap of the vref divider, 0.132 vdd.
-     - auto_fix_time at tt, 4.2 and 7.8: 11.6 us, against 20. With the nominal light at ss_cold and ff_hot (make light) the fix takes 12.0 and 10.8 us.
+     - auto_fix_time at tt, 4.2 and 7.8: 11.6 us, against 20. At the nominal light make light gave 11.6 to 11.8 us at tt, 12.0 to 12.2 us at ss_cold and 10.8 to 11.0 us at ff_hot over its four positions.
    * - AE2
      - The new rows would exceed the CI budget.
      - medium

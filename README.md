@@ -24,56 +24,71 @@ The two winner-take-alls and the comparator are drawn in Magic as one core cell 
 
 ## Results
 
-Every figure below comes from the whole sign-off run in CI of this revision (`bash .ci/run` on a clean clone, which runs `make test`: the measure tests, then `signoff run -j 8 signoff/core.toml` and `signoff run -j 8 signoff/spotloc.toml`). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). In the last column, "core" means the core's extracted netlist, alone or inside the slice with the other blocks from their schematics.
+Every figure below comes from the whole sign-off run in CI of this revision (`bash .ci/run` on a clean clone with an empty HOME, which runs `make test`: the measure tests, the model tests, then `signoff run -j 8 signoff/core.toml` and `signoff run -j 8 signoff/spotloc.toml`). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 85 C, passives low). In the last column, "core" means the core's extracted netlist, alone or inside the slice, with every other block from its schematic and estimated wire loads; no other block is drawn yet.
 
 | Row | Limit | Worst | Where | Margin | From |
 |---|---|---|---|---|---|
 | n_I against the ideal bin, 8 positions, typical | 0 bins | 0 | all 8 | 0 | core in the slice |
 | n_I against the ideal bin, 8 positions, every corner | 0 bins | 0 | all 24 | 0 | core in the slice |
 | power-down release to valid n_I | 20 us | 13.7 us | every run | 6.3 us | core in the slice |
-| active power, typical | 0.9 mW | 0.228 mW | tt, 6.8 | 0.67 mW | core in the slice |
-| core decides 15 mV, both signs, 20 samples | 2 of 2 | 2 of 2 | every corner | 0 | core alone |
-| fixed pattern after CDS, 5 samples | 5 mV rms | 0.84 mV | ff_hot | 4.16 mV | core in the slice |
-| bias settling from power-down release, to 2 % | 2 us | 0.90 us | ss_cold | 1.10 us | schematic |
+| active power, typical | 0.9 mW | 0.238 mW | tt | 0.66 mW | core in the slice |
+| core decides 15 mV, both signs, 20 samples, bias cell | 2 of 2 | 2 of 2 | every corner | 0 | core with the bias schematic |
+| fixed pattern after CDS, 5 samples | 5 mV rms | 0.76 mV | ff_hot | 4.24 mV | core in the slice |
+| bias settling from power-down release, to 2 % | 2 us | 1.03 us | ss_cold | 0.97 us | schematic |
 | I_REF 2 us after release, from zero current | 2 uA | 5.05 uA | ss_cold | 3.05 uA | schematic |
-| CDS loop phase margin | 60 deg | 85.4 deg | tt | 25.4 deg | schematic, core as load |
-| WTA output loop phase margin | 45 deg | 59.8 deg | ff_hot | 14.8 deg | core |
-| dark sleep current | 5 uA | 0.057 uA | ff_hot | 4.94 uA | core in the slice |
+| CDS loop phase margin, bias cell, core as load | 60 deg | 68.2 deg | ff_hot | 8.2 deg | schematic and core |
+| WTA output loop phase margin, driven through the CDS | 45 deg | 60.7 deg | tt | 15.7 deg | schematic and core |
+| dark sleep current | 5 uA | 0.076 uA | ff_hot | 4.92 uA | core in the slice |
 | 5 us exposure at doubled light (stretch) | 0 bins | 0 | all 24 | 0 | core in the slice |
 | fix time with 5 us exposure (stretch) | 10 us | 8.7 us | every run | 1.3 us | core in the slice |
-| sleep current (stretch) | 1 uA | 0.057 uA | ff_hot | 0.94 uA | core in the slice |
-| core offset sigma, 20 samples (stretch) | 3 mV | 2.07 mV | ff_hot | 0.93 mV | core alone, bias cell |
+| sleep current (stretch) | 1 uA | 0.076 uA | ff_hot | 0.92 uA | core in the slice |
+| core offset sigma, 20 samples (stretch) | 3 mV | 2.23 mV | ff_hot | 0.77 mV | core with the bias schematic |
 | spot on a pixel centre (3.0, 8.0): n_I within one bin | 1 bin | 1 | every corner | 0 | core in the slice |
 | spot on a pixel centre: no error | 0 | 0 | every corner | 0 | core in the slice |
 | n_I at 7.3, 5 mismatch samples of the whole slice | 0 bins | 0 | all 15 | 0 | core in the slice |
-| hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core alone |
-| headroom of the winner's input device at the flag, 20 samples | 10 mV | 31.6 mV | ff_hot | 21.6 mV | core, clip and bias schematic |
+| hot lines with every input at vref, 20 samples | 0 | 0 | all 60 | 0 | core with the bias schematic |
+| headroom of the winner's input device at the flag, 20 samples | 10 mV | 52.1 mV | ss_cold | 42.1 mV | core, clip and bias schematic |
+| y_e - y_o lost of a 50 mV lead when the flag rises, 20 samples | 10 mV | 5.5 mV | ff_hot | 4.5 mV | core, clip and bias schematic |
 | fixes more than one bin off with error low, 3 and 10 times the light | 0 | 0 | all 12, 4.2 and 7.8 | 0 | core in the slice |
+| fixed mode at 1.2, 1.4 and 1.6 times: off the bin without error and bright | 0 | 0 | all 12, ss_cold and ff_hot | 0 | core in the slice |
+| auto mode, n_I against the ideal bin at 0.1 and 30 times the light | 0 bins | 0 | all 12, 4.2 and 7.8 | 0 | core in the slice |
+| auto mode, n_I against the ideal bin at the nominal light | 0 bins | 0 | tt, 4.2 and 7.8 | 0 | core in the slice |
+| auto mode, release to valid at the nominal light | 20 us | 11.6 us | tt | 8.4 us | core in the slice |
+| auto mode, silent misses in the dark and at 100 and 150 times, 8.1 | 0 | 0 | all 9 | 0 | core in the slice |
+| level trip, winner's input above vref, 20 samples | 0.19 to 0.30 V | 0.2165 / 0.2705 V | ss_cold / ff_hot | 27 / 30 mV | core, level, drivers and bias schematic |
+| stop delay, column crossing to both sampling gates off, 20 samples | 100 ns | 58.2 ns | ff_hot | 41.8 ns | core, pixel, cds, level, drivers and bias schematic |
 | model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
+| model in auto mode at 0.1, 0.3, 1, 3, 10 and 30 times | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
 | model's delta flip against the transistors', typical | 0.05 pixel | 0.0027 pixel | tt | 0.047 pixel | model, and core in the slice |
-| controller bench around the model | 0 checks | 0 | 573 fixes | 0 | model and controller RTL |
+| controller bench around the model | 0 checks | 0 | 672 fixes | 0 | model and controller RTL |
 | controller outputs unknown after reset | 0 | 0 | | 0 | controller RTL |
 | violations after the stock flow | 0 | 0 | | 0 | controller, routed |
-| setup slack, slow and fast corners, 5 % derate | 0 ns | 43.5 ns | slow | 43.5 ns | controller, routed |
-| hold slack, slow and fast corners, 5 % derate | 0 ns | 0.164 ns | fast | 0.164 ns | controller, routed |
+| setup slack, slow and fast corners, 5 % derate | 0 ns | 42.9 ns | slow | 42.9 ns | controller, routed |
+| hold slack, slow and fast corners, 5 % derate | 0 ns | 0.142 ns | fast | 0.142 ns | controller, routed |
 
-The six rows from "spot on a pixel centre" to "fixes more than one bin off" are the project's own. The core's own configuration (`signoff/core.toml`) ends in SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match of 212 devices and 40 ports, the extracted decide row at every corner, and its planted layout fault caught. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS too, with its three planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (the model's CDS gain reads 1.81 and model_exact fails) and the autozero held one clock too long (the logic bench fails).
+The rows from "spot on a pixel centre" to "stop delay", and the model's auto-mode row, are the project's own. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
 
 ### Decision margin
 
-The offset bench ramps the two winners apart at 5 mV/us with the comparator clocked at 10 MHz, so each decision resolves 0.5 mV, and reads the trip of the whole core with the comparator's own kickback on y_e and y_o. Over the 20 samples of the decide row:
+The offset bench ramps the two winners apart at 5 mV/us with the comparator clocked at 10 MHz, so each decision resolves 0.5 mV, and reads the trip of the whole core with the comparator's own kickback on y_e and y_o. Over the 20 samples of the decide row, with the slice's bias cell:
 
 | Corner | Sigma | Worst offset | 15 mV in sigmas |
 |---|---|---|---|
-| tt | 1.87 mV | -4.0 mV | 8.0 |
-| ss_cold | 1.88 mV | -4.5 mV | 8.0 |
-| ff_hot | 2.07 mV | -4.0 mV | 7.2 |
+| tt | 1.90 mV | +4.5 mV | 7.9 |
+| ss_cold | 1.96 mV | +3.5 mV | 7.7 |
+| ff_hot | 2.23 mV | +6.0 mV | 6.7 |
 
-The winner-take-alls contribute about 1.9 to 2.0 mV of it and the comparator 0.7 to 1.0 mV. The bench now runs the slice's own bias cell, whose unit current is 0.77 uA at ss_cold and 1.36 uA at ff_hot, where it used an ideal 1 uA source before. With that source the extracted core gave 3.39 mV at ff_hot. The bias cell's devices also change the order in which the mismatch is drawn, so part of that difference is the spread of a 20-sample sigma. The stretch row is now met at every corner.
+The decide and stab benches now run the slice's bias cell too (0.77 uA a unit at ss_cold, 1.36 uA at ff_hot, where they used an ideal 1 uA). decide still decides every one of its 60 samples, and the smallest y_O - y_E at the decision went from 11.7 to 10.5 mV (a 15 mV step at the inputs). In stab the CDS now drives the real core. Its lit amplify phase fell from 85.4 to 60.1 degrees at ff_hot, because the winner-take-all's input device sits inside its own output loop, and a 60 fF capacitor on each CDS output brought it back to 68.2 degrees (see the failure notes and the design review). The level cell adds no load that differs between the groups, and its kick on y_e - y_o when it trips is at most 0.073 mV.
 
 ### Strong light
 
-The bench photodiode runs from dark to ten times the nominal light. With the block runs of the model, the flag rises for a spot on a pixel centre at 1.42 times the nominal light at ss_cold, 1.64 times at tt and 1.67 times at ff_hot, and from there the fix ends in error with bright set. Up to that light Delta is decided by the light. At three and ten times the light all twelve fixes of the bright_silent row (three corners, 4.2 and 7.8) ended in error with bright set, as did twelve fixes at 5.01 and 5.2 pixels with 2.5 and 4 times the light at the three corners, run outside CI. Over the 20 samples of the clip row the winner's input device keeps at least 31.6 mV when the flag rises.
+The clipped-winner flag now rises with at least 52 mV left on the winner's input device (20 samples, every corner), and at that point y_e - y_o has lost at most 5.5 mV of a 50 mV lead between the groups, so delta is decided by the light up to the flag. With the block runs of the model the flag rises for a spot on a pixel centre at 1.31 times the nominal light at ss_cold, 1.54 times at tt and 1.55 times at ff_hot. In the fixed mode 1.2 times gives the ideal bin at ss_cold and ff_hot, 1.4 times ends in error with bright at ss_cold and 1.6 times at ff_hot, and 3 and 10 times end in error with bright at every corner.
+
+### Automatic exposure
+
+In auto mode (controller input auto) the level cell ends the exposure when the larger winner passes vlevel = vref + 0.132 vdd (0.214 V above vref at ss_cold, 0.238 V at tt, 0.262 V at ff_hot), through a stop path in the drivers that the controller arms one clock after az opens. Input-referred, the trip lies 0.217 to 0.271 V above vref over 20 samples at every corner, and the stop takes at most 58 ns from the column crossing to both sampling gates off. expo reports the clocks that the CDS integrated. A fix at the nominal light takes 11.6 us at tt (expo 74). At 0.1 times the light the exposure reaches its 400-clock limit and the fix takes 43.7 us, and 50k fixes/s hold down to about half the nominal light. Above about 90 times the light the brightest pixels run out of range before az opens, level is first sampled high one clock after arming, and the fix ends in error with bright.
+
+`make light` (outside CI) swept both modes from 0.03 to 300 times the nominal light at 4.2, 5.3, 6.8 and 7.8 pixels and the three corners, 216 fixes with the extracted core. The ideal bin held from 0.1 to 30 times in auto mode at every corner (49.5 dB on that grid) and from 0.3 to 1 times in the fixed mode (10.5 dB), and no fix was more than one bin off with error low (`doc/light.rst`).
 
 ### Core layout
 
@@ -83,21 +98,21 @@ The sixteen input devices of both winner-take-alls form one interdigitated row (
 
 ### Model and controller
 
-The real-number model (`model/spotloc_model.sv`) follows the slice from the photodiodes to dec and clip, and `model/spotloc_macro.sv` joins it to the controller. Its parameters come from four block runs of the transistor cells, with the extracted core, at the same corner, made by the model bench in every sign-off run (`model/README.md`). With them the model puts every position from 1.0 to 14.0 pixels that lies more than 0.15 pixel from a bin edge into its ideal bin at all three corners. The flip bench bisects whole-slice fixes near 7.5 pixels at tt and brackets the transistor flip to 0.0125 pixel, between 7.4875 and 7.5000; the model's flip from the same corner's block runs is at 7.4965, 0.0027 pixel from the bracket's centre. The model's parameters at each corner are in the datasheet.
+The real-number model (`model/spotloc_model.sv`) follows the slice from the photodiodes to dec, clip and level, with the level stop in its sampling switch, and `model/spotloc_macro.sv` joins it to the controller. Its parameters come from six block runs of the transistor cells, with the extracted core, at the same corner, made by the model bench in every sign-off run (`model/README.md`). The level runs give the trip on y (243, 220 and 264 mV above vref at tt, ss_cold and ff_hot) and the stop delay from the model's own crossing (41, 46 and 37 ns). With them the model puts every position from 1.0 to 14.0 pixels that lies more than 0.15 pixel from a bin edge into its ideal bin at all three corners, in the fixed mode and in auto mode at 0.1, 0.3, 1, 3, 10 and 30 times the light. The flip bench bisects whole-slice fixes near 7.5 pixels at tt and brackets the transistor flip to 0.0125 pixel, between 7.4875 and 7.5000; the model's flip from the same corner's block runs is at 7.4965, 0.0027 pixel from the bracket's centre. Rerun with a 0.5 ns largest step, both ends of the bracket give the same n_I and y_O - y_E within 0.001 mV. The model's parameters at each corner are in the datasheet.
 
-The controller's bench (`tb/spotloc_tb.sv`) runs 573 fixes through the model and checks every line clock by clock: the whole range in both exposure modes, dark, spots on pixel centres, every forced pattern of lines, a clipped winner, start during a fix, reset in every state and 20 back-to-back fixes at 100k fixes/s. It found one fault in the controller, a start raised in the last clocks of a fix that began a second fix at once, now fixed (see the failure notes). The reset test (`tb/reset_tb.sv`) leaves no output unknown. The stock OpenROAD flow (`flow/run.sh`, sky130hd) routes the controller with no violation in 326 cells (2467 um2 of cells on a 74.6 um square die), with 43.5 ns of setup slack at the slow corner (ss, 1.60 V, -40 C) and 0.164 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), each timed alone with a 5 % derate. The kit has no Liberty at 1.98 V, so the fast corner is its fastest view. Its `make lvs` is not run, because it fails as installed, and no LVS of the controller is made.
+The controller's bench (`tb/spotloc_tb.sv`) runs 672 fixes through the model and checks every line clock by clock (754,253 checks): the whole range in both exposure modes, dark, spots on pixel centres, every forced pattern of lines, a clipped winner, start during a fix, reset in every state, back-to-back fixes at 100k fixes/s, and in auto mode every light from 0.1 to 150 times, level forced high at arming, inside and just after the short window and never, auto with fast, auto after fixed and back, reset and start during an auto exposure, and expo in every fix. The reset test (`tb/reset_tb.sv`) leaves no output unknown. The stock OpenROAD flow (`flow/run.sh`, sky130hd) routes the controller with no violation in 373 cells (3376 um2 of cells on a 95.9 um square die), with 42.9 ns of setup slack at the slow corner (ss, 1.60 V, -40 C) and 0.142 ns of hold slack at the fast corner (ff, 1.95 V, -40 C), each timed alone with a 5 % derate. The routing DRC and antenna counts are read from the final database. The kit has no Liberty at 1.98 V, so the fast corner is its fastest view. Its `make lvs` is not run, because it fails as installed, and no LVS of the controller is made.
 
 ### Datasheet
 
-`doc/datasheet.rst` gives the design and its equations, the pins, the wake-up timing, the noise estimate at the decision, the sleep current by block, the light level at which the flag rises, and the main curves.
+`doc/datasheet.rst` gives the design and its equations, the pins, the wake-up timing, automatic exposure with its timing and expo and the fix time against the light, the noise estimate at the decision, the sleep current by block, the light level at which the flag rises, and the main curves.
 
 ### Crossings
 
-`make crossings` runs the block benches and two fixes at ss -20 C 1.98 V, ff 85 C 1.62 V, and ss and ff with the passives at the opposite corner. Every row held there; the figures are in `doc/crossings.rst`.
+`make crossings` runs the block benches, the level bench among them, and fixes at 7.3 and 7.8 with every light and mode of the fix rows at ss -20 C 1.98 V, ff 85 C 1.62 V, and ss and ff with the passives at the opposite corner. Every row held there; the figures are in `doc/crossings.rst`.
 
 ### Time
 
-In the CI run of this revision one fix with the extracted core took 36 s on average (57 fix runs, eight runs at once on 8 cores), the model bench 75 to 79 s a corner, the flip search 4.0 minutes, the flow 2.2 minutes and the logic bench 19 s. The whole CI run took 19 minutes on this machine's 8 cores and 138 core-minutes (user and system time of the whole run), the fault phase (110 s) included, so a 2-core machine needs about 70 minutes. The two release runs took 2 and 20 minutes more.
+The whole CI run of this revision took 27 minutes on this machine's 8 cores and 188 core-minutes (user and system time of the whole run, the fault phase of 180 s included), so a 2-core machine needs about 95 minutes. The 0.1 times and dark fixes in auto mode are 44 us transients that take about 110 s of one core each, and the nine of them in CI cost about 17 core-minutes. The model bench takes about 100 s of one core a corner with its two level runs and the auto-mode sweep. The budget left under the 200 core-minutes is 12, which the drawn leaves and the macro will need: their extracted netlists make every slice bench slower.
 
 ## Getting started
 
@@ -108,7 +123,7 @@ make fix SPOT=5.3    # netlists, controller image, core layout and one fix at tt
 make test            # the measure tests and the whole sign-off; CI runs this through .ci/run
 ```
 
-`make layout` draws the core into `build/layout/core.gds`. `make signoff` runs both sign-off configurations, and `make crossings` the crossing corners. Outside CI, `make noise` runs the noise estimate and `make plots` draws the datasheet's curves from the last `make signoff` (it installs matplotlib into a virtual environment under `build/`). `bash tb/run.sh` and `bash flow/run.sh` run the controller's bench and its flow alone.
+`make layout` draws the core into `build/layout/core.gds`. `make signoff` runs both sign-off configurations, `make crossings` the crossing corners, and `make light` (outside CI, about 15 minutes on 8 cores) the sweep of both exposure modes over light. Outside CI, `make noise` runs the noise estimate and `make plots` draws the datasheet's curves from the last `make signoff` (it installs matplotlib into a virtual environment under `build/`). `bash tb/run.sh` and `bash flow/run.sh` run the controller's bench and its flow alone.
 
 The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROOT` (default `/opt/pdk`):
 
@@ -124,19 +139,21 @@ The project needs these tools, found on PATH, and the sky130A kit under `PDK_ROO
 
 ## Status
 
-`signoff run signoff/core.toml` and `signoff run signoff/spotloc.toml` both end in `SIGNOFF PASS`, and so do `signoff run --release` on each (run on a clean clone of this revision after its CI run: every check passed, release true, nothing left out). `signoff/pending` holds no open item: every row and part of the specification is built and met, the stretch rows included.
+`signoff run signoff/spotloc.toml` ends in `SIGNOFF PASS`. `signoff run signoff/core.toml` ends in `SIGNOFF OPEN`, with one open item in `signoff/pending`: its decide row now biases the core from the slice's bias cell, which is simulated from its schematic until the bias is drawn, and signoff holds a row of a drawn cell open while a cell it runs has no layout. The row is met in all 60 samples. No release is cut while that item stands. Every row of the specification is built and met in the slice's configuration, the stretch rows included.
 
-What is not checked: no LVS of the controller's routed layout is made (the stock flow's `make lvs` fails as installed), the fast corner of the flow is the kit's fastest Liberty (1.95 V, -40 C) because it has none at 1.98 V, the noise is an estimate from `.noise` on the schematic core, and the model is compared with the transistors at the nominal light and at 0.25 to 0.3 times it, on nominal runs only.
+Not drawn yet: the pixel, CDS, bias, clip, level and drivers cells, which are simulated from their schematics with estimated wire loads, and the macro that joins them. The core's layout findings of the last review (the hold capacitors over the input row, the comparator's drain buses, vbn's neighbours and the supply straps) wait for that redraw, as the design review lists.
+
+What is not checked: no LVS of the controller's routed layout is made (the stock flow's `make lvs` fails as installed), the fast corner of the flow is the kit's fastest Liberty (1.95 V, -40 C) because it has none at 1.98 V, the noise is an estimate from `.noise` on the schematic core, and the model is compared with the transistors at the nominal light, at 0.25 to 0.3 times it and in auto mode at tt from 0.3 to 30 times, on nominal runs only.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells (pixel, cds, wta8, strongarm, clip, bias, drivers), drawn, with their symbols |
+| `xschem/` | leaf cells (pixel, cds, wta8, strongarm, clip, level, bias, drivers), drawn, with their symbols |
 | `spice/` | the levels above the leaves: `core.spice` (two wta8 and the strongarm) and `slice.spice` |
 | `layout/` | `core.tcl` (top cell, `make layout`), `wta.tcl` and `strongarm.tcl` (its two parts), `plot.py` (the layout picture) |
 | `rtl/` | the controller, `spotloc_ctrl.sv` |
-| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, fpn, wake, stab, sleep, noise; `flip.py`, the flip search; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
+| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, level, fpn, wake, stab, sleep, noise; `flip.py`, the flip search; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
 | `model/` | the real-number model, its macro view with the controller, the sweep bench and the model bench with its block runs |
 | `tb/` | the controller's self-checking bench, the reset test and their script |
 | `flow/` | the stock OpenROAD flow of the controller: script, configuration and constraints |
@@ -144,4 +161,4 @@ What is not checked: no LVS of the controller's routed layout is made (the stock
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `crossings/` | the crossing corners, outside CI |
 | `noise/` | the noise estimate's configuration, outside CI |
-| `doc/` | datasheet, design review, failure notes, crossings, the plots and `plots.py`, which draws them |
+| `doc/` | datasheet, design review, failure notes, crossings, the light record with `light_table.py`, which writes its table, and the plots with `plots.py`, which draws them |
