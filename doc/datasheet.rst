@@ -652,7 +652,7 @@ Above about twice the nominal light the winner-take-all outputs reach their ceil
 Model
 -----
 
-``model/spotloc_model.sv`` is a real-number model of the slice that follows the equations above, with the tie band of the detectors, the winner-take-alls' gain, offset and ceiling, the comparator's offset and the flag's trip level. Its parameters come from block runs of the transistor cells at the same corner, made by the model bench in every sign-off run, and are listed with their extraction in ``model/README.md``. It sweeps the spot from 1.0 to 14.0 pixels in 0.1 steps with the controller, and the flip bench compares its Δ flip near 7.5 pixels with the transistor slice's, bisected to 0.0125 pixel.
+``model/spotloc_model.sv`` is a real-number model of the slice that follows the equations above, with the tie band of the detectors, the winner-take-alls' gain, offset and ceiling, the comparator's offset, the flag's trip level, and the level cell's trip and stop delay. Its parameters come from block runs of the transistor cells at the same corner, made by the model bench in every sign-off run, and are listed with their extraction in ``model/README.md``. It sweeps the spot from 1.0 to 14.0 pixels in 0.1 steps with the controller, in the fixed mode and in auto mode at 0.1, 0.3, 1, 3, 10 and 30 times the light, and the flip bench compares its Δ flip near 7.5 pixels with the transistor slice's, bisected to 0.0125 pixel.
 
 .. image:: model_bins.png
 
