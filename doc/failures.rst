@@ -105,6 +105,15 @@ Flag after y stopped passing the difference
 Flag comparator's low level
    A five-transistor comparator's output only falls to its own tail node, up to 0.67 V at ff_hot, where a minimum nfet inverter conducts. A pfet stage on a unit sink now restores rail levels before the NAND of the two groups.
 
+Level cell
+----------
+
+Second stage copied from the flag
+   The first level cell took the clip cell's hvt second stage. A five-transistor comparator's output only falls to its tail node, up to 0.8 V at ff_hot, so that stage switched 44 mV before the pair balanced and the trip sat low. The second stage is now an lvt pfet with the mirror's W/L (1/0.5) on a one-unit sink, which switches where the pair balances.
+
+Bench inputs on the bias cell's vref
+   With the level bench's fourteen idle inputs tied straight to the bias cell's vref, the winner-take-all tails pulled vref and vlevel up by about 40 mV through the losing inputs' gates, because the divider's tap sees about 46 kOhm. The idle inputs now come from a bench source at vdd/2 through 10 kOhm each, as the CDS outputs do, and vlevel carries a 20 x 20 um MIM capacitor against the comparators' kick.
+
 Extracted core
 --------------
 
