@@ -205,6 +205,7 @@ if alone > 0
   let trip_even = $trip_even
   let trip_odd = $trip_odd
   let trip_above_vref_v = min(trip_even, trip_odd)
+  let trip_high_v = max(trip_even, trip_odd)
   let threshold_v = min($vt_even, $vt_odd)
   let delay_even_ns = ($off_even - $cross_even) * 1e9
   let delay_odd_ns = ($off_odd - $cross_odd) * 1e9
@@ -224,7 +225,7 @@ if alone > 0
 else
   echo the lagging group reached vlevel before level rose
 end
-print trip_even trip_odd trip_above_vref_v threshold_v
+print trip_even trip_odd trip_above_vref_v trip_high_v threshold_v
 print delay_even_ns delay_odd_ns delay_ns level_ns cell_ns rate_v_per_us held_peak_v
 print kick_mv input_vds_mv input_y_over_vlevel_mv level_asleep_v
 .endc

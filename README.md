@@ -55,7 +55,8 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | auto mode, n_I against the ideal bin at the nominal light | 0 bins | 0 | tt, 4.2 and 7.8 | 0 | core in the slice |
 | auto mode, release to valid at the nominal light | 20 us | 11.6 us | tt | 8.4 us | core in the slice |
 | auto mode, silent misses in the dark and at 100 and 150 times, 8.1 | 0 | 0 | all 9 | 0 | core in the slice |
-| level trip, winner's input above vref, 20 samples | 0.19 to 0.30 V | 0.2165 / 0.2705 V | ss_cold / ff_hot | 27 / 30 mV | core, level, drivers and bias schematic |
+| level trip, winner's input above vref, lower group, 20 samples | 0.19 to 0.30 V | 0.2165 / 0.2705 V | ss_cold / ff_hot | 27 / 30 mV | core, level, drivers and bias schematic |
+| level trip, higher group, 20 samples | 0.30 V | 0.2717 V | ff_hot | 28 mV | core, level, drivers and bias schematic |
 | stop delay, column crossing to both sampling gates off, 20 samples | 100 ns | 58.2 ns | ff_hot | 41.8 ns | core, pixel, cds, level, drivers and bias schematic |
 | model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
 | model in auto mode at 0.1, 0.3, 1, 3, 10 and 30 times | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
@@ -66,7 +67,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | setup slack, slow and fast corners, 5 % derate | 0 ns | 42.9 ns | slow | 42.9 ns | controller, routed |
 | hold slack, slow and fast corners, 5 % derate | 0 ns | 0.142 ns | fast | 0.142 ns | controller, routed |
 
-The rows from "spot on a pixel centre" to "stop delay", and the model's auto-mode row, are the project's own. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
+The rows from "spot on a pixel centre" to "stop delay", and the model's auto-mode row, are the project's own. The higher group's trip row was added after the CI run, from the trip_even and trip_odd that the level bench printed in it. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
 
 ### Decision margin
 
