@@ -1,7 +1,8 @@
 One fix with the 5 us exposure at doubled photocurrent
-.param vdd=1.8 spot=3.7 gain=2 fast=1 auto=0
+.param vdd=1.8 spot=3.7 gain=2 fast=1 auto=0 light_off=1
 .include ../spice/slice.spice
 .include ../spice/core.spice
 .include lib/photodiode.spice
 
+.include lib/fix_circuit.spice
 .include lib/fix_body.spice

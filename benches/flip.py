@@ -24,12 +24,13 @@ class FixFailed(RuntimeError):
 
 
 def fix_deck(spot, folder):
-    body = (ROOT / "benches/lib/fix_body.spice").read_text().replace("$ROOT", str(ROOT))
+    body = "".join((ROOT / "benches/lib" / name).read_text() for name in ("fix_circuit.spice", "fix_body.spice"))
+    body = body.replace("$ROOT", str(ROOT))
     lines = [
         f"Flip search fix at spot {spot:.5f}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        f".param spot={spot:.5f} gain=1 fast=0 auto=0",
+        f".param spot={spot:.5f} gain=1 fast=0 auto=0 light_off=1",
         f".include {ROOT}/spice/slice.spice",
         f".include {ROOT}/benches/lib/photodiode.spice",
         ".control",
