@@ -72,6 +72,10 @@ T {minimum: only drives
 the clip line} 90 -12 0 0 0.2 0.2 {}
 T {minimum: only drives
 the clip line} 90 108 0 0 0.2 0.2 {}
+T {minimum: holds te low in
+sleep, so M_CTE is off} -1190 -700 0 0 0.2 0.2 {}
+T {minimum: holds to low in
+sleep, so M_CTO is off} 1190 -700 0 1 0.2 0.2 {}
 N -1500 -1000 -1200 -1000 {lab=vdd}
 N -1200 -1000 -900 -1000 {lab=vdd}
 N -900 -1000 -500 -1000 {lab=vdd}
@@ -83,7 +87,10 @@ N -1200 -1000 -1200 -830 {lab=vdd}
 N -1200 -800 -1080 -800 {lab=vss}
 N -1200 -770 -1200 -720 {lab=te}
 N -1200 -720 -1080 -720 {lab=te}
-N -1080 -720 -940 -720 {lab=te}
+N -1080 -720 -1000 -720 {lab=te}
+N -1000 -720 -940 -720 {lab=te}
+N -1000 -720 -1000 -660 {lab=te}
+N -1000 -630 -1000 -600 {lab=vss}
 N -1200 -720 -1200 -590 {lab=te}
 N -1200 -560 -1200 -530 {lab=vss}
 N -1200 -530 -1200 -460 {lab=vss}
@@ -164,7 +171,10 @@ N 700 -530 700 -460 {lab=vss}
 N 1200 -1000 1200 -830 {lab=vdd}
 N 1080 -800 1200 -800 {lab=vss}
 N 1200 -770 1200 -720 {lab=to}
-N 940 -720 1080 -720 {lab=to}
+N 940 -720 1000 -720 {lab=to}
+N 1000 -720 1080 -720 {lab=to}
+N 1000 -720 1000 -660 {lab=to}
+N 1000 -630 1000 -600 {lab=vss}
 N 1080 -720 1200 -720 {lab=to}
 N 1200 -720 1200 -590 {lab=to}
 N 1200 -560 1200 -530 {lab=vss}
@@ -299,3 +309,9 @@ C {lab_pin.sym} 200 -40 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 80 20 0 0 {name=l38 lab=mid}
 C {sky130_fd_pr/nfet_01v8.sym} 60 80 0 0 {name=M_NANDN2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 80 0 0 {name=l39 lab=ok_o}
+C {sky130_fd_pr/nfet_01v8.sym} -1020 -630 0 0 {name=M_PDE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1040 -630 0 0 {name=l40 lab=en_b}
+C {lab_pin.sym} -1000 -600 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -630 0 1 {name=M_PDO W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 -630 0 1 {name=l42 lab=en_b}
+C {lab_pin.sym} 1000 -600 0 1 {name=l43 lab=vss}
