@@ -41,7 +41,7 @@ The sign-off corners pair the slow process with low supply and cold, and the fas
 Results
 -------
 
-The run of this revision: ``make crossings`` on 8 cores, with the core extracted from its layout and the other blocks from their schematics. The block benches (decide, fpn, wake, stab, sleep, clip, level) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran at 7.3 and 7.8 pixels, on either side of the delta flip at 7.5, with every light and mode of its rows: the nominal light, 1.2, 1.4, 1.6, 3 and 10 times it in the fixed mode, and in auto mode the dark, 0.1, 1, 30, 100 and 150 times. Every row held at every crossing, and no block needed a change. The stop delay is longest at ff_passives_high, where the MIM capacitors are high and the bias unit is small.
+The last whole run, ``make crossings`` on 8 cores, was made before the clip cell's sleep pull-downs and the slice's supply straps, with the core extracted from its layout and the other blocks from their schematics. The block benches (decide, fpn, wake, stab, sleep, clip, level) ran the nominal circuit and five mismatch samples at each crossing (``--samples 5``). The fix bench ran at 7.3 and 7.8 pixels, on either side of the delta flip at 7.5, with every light and mode of its rows: the nominal light, 1.2, 1.4, 1.6, 3 and 10 times it in the fixed mode, and in auto mode the dark, 0.1, 1, 30, 100 and 150 times. Every row held at every crossing, and no block needed a change. Since then the sleep bench makes a fix before it reads the sleep current, and its rows were rerun at the four crossings with the nominal circuit (``signoff sim -j 4 --out build/crossings/sleep crossings/crossings.toml sleep --corner ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high --samples 0``). The table gives the larger of the dark fix and the fix at the nominal light, which is the dark fix at every crossing. The stop delay is longest at ff_passives_high, where the MIM capacitors are high and the bias unit is small.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +95,12 @@ The run of this revision: ``make crossings`` on 8 cores, with the core extracted
      - 66.4
      - 60.3
      - 60.3
-   * - sleep current, uA (5)
-     - 0.001
-     - 0.070
-     - 0.001
-     - 0.076
-     - 0.076
+   * - sleep current after a fix, uA (5)
+     - 0.016
+     - 0.056
+     - 0.019
+     - 0.058
+     - 0.058
    * - flag headroom, mV (10)
      - 54.5
      - 75.1

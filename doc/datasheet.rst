@@ -364,11 +364,11 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - 62.1 deg
      - 61.1 deg
      - schematic and extracted core
-   * - dark sleep current
+   * - dark sleep current after a fix
      - 5 uA
      -
      -
-     - 0.076 uA
+     - 0.058 uA
      - extracted core in the slice
    * - winner's headroom when the flag rises, least of 20 samples
      - 10 mV
@@ -588,32 +588,41 @@ The comparator term is :math:`\sqrt{4kT\gamma (I_D/g_m) / (C_d V_{tn})}` with γ
 Sleep current
 -------------
 
-With en low every block is off. The sleep bench holds the slice in power-down in the dark and reads each block's supply current from a transient, with one of each block on its own supply, at ff_hot (1.98 V, 85 C), where leakage is highest.
+With en low every block is off. The sleep figure is read after a fix: the sleep bench makes one fix with the controller and averages the supply current 15 to 20 us after valid, with the spot dark by then. The whole slice runs at ff_hot (1.98 V, 85 C), where leakage is highest, and each block's share is read in its supply strap in the same run. The core's share follows the level at which a fix leaves the winner-take-alls' tail nodes, which float in sleep.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 52 24 24
 
    * - Block
-     - Current at ff_hot
+     - After a dark fix
+     - After a fix at the nominal light
    * - core (both winner-take-alls and the comparator)
-     - 32.5 nA
+     - 41.6 nA
+     - 31.1 nA
+   * - 16 CDS stages
+     - 5.5 nA
+     - 5.0 nA
    * - clipped-winner flag
-     - 33.7 nA
+     - 3.5 nA
+     - 3.5 nA
    * - level cell
      - 3.0 nA
-   * - 16 CDS stages
-     - 2.8 nA
+     - 3.0 nA
    * - bias
      - 2.3 nA
+     - 2.3 nA
    * - 16 pixels
-     - 1.2 nA
+     - 1.6 nA
+     - 1.8 nA
    * - drivers
      - 0.7 nA
+     - 0.7 nA
    * - slice
-     - 76.3 nA
+     - 58.3 nA
+     - 47.5 nA
 
-The block figures are read with one of each block on its own supply. The specification allows 5 uA, and its stretch row 1 uA.
+The specification allows 5 uA, and its stretch row 1 uA. Both cases are rows of the sign-off run, the dark fix in the specification's rows and the fix at the nominal light in rows of our own.
 
 Strong light
 ------------

@@ -66,7 +66,7 @@ Findings of the first review
      - The 1 uA sleep figure had no leakage count.
      - low
      - Power-down switches in every block, pfet_01v8_hvt in the logic that stays powered.
-     - sleep bench at ff_hot, with one of each block on its own supply: 0.076 uA in all, of which the clip flag 0.034 (twice its earlier 0.017 since its comparator pair grew), the core 0.032, the level cell 0.0030, the 16 cds 0.0028, the bias 0.0023, the 16 pixels 0.0012 and the drivers 0.0007 uA.
+     - sleep bench at ff_hot, read 15 to 20 us after a dark fix, each block in its supply strap: 0.058 uA in all, of which the core 0.042, the 16 cds 0.0055, the clip flag 0.0035, the level cell 0.0030, the bias 0.0023, the 16 pixels 0.0016 and the drivers 0.0007 uA. After a fix at the nominal light: 0.047 uA.
    * - DR11
      - Dark and tie results were not defined.
      - low
@@ -258,6 +258,11 @@ The slice with the core drawn, the model, the controller and its flow was read a
      - low
      - The two decisive fixes of the flip bracket were rerun with a 0.5 ns step. wake loads vbn with every unit gate of the slice (112 with the level cell, 106 before it). The CDS sheet now says that f joins out one gate delay before the x and vref pfets open, the order that the drivers give. The flow reads both counts from 6_final.odb. The clip block run takes the readout run's vref.
      - At tt, 7.4875 gives n_I 14 and 7.5 gives 15 with both a 10 ns and a 0.5 ns largest step, and y_O - y_E at the decision agrees within 0.001 mV (3.429 and 3.428 mV at 7.4875; ``signoff sim`` of the fix deck with each step, outside CI). fpn after the note, every corner: as in the results table. The flow reads DRC 0 and antenna 0 from the final database, and 5 on a database with one cell moved over another. The model's clip trip moved by under 2 mV.
+   * - SR8
+     - After a fix the flag's follower sources kept 0.4 V in sleep, drawing 7.3 uA at ff_hot.
+     - high
+     - M_PDE and M_PDO ground te and to.
+     - Sleep rows, ff_hot: 0.058 uA after a dark fix, 0.047 after a lit one.
 
 Review of the plan for automatic exposure
 -----------------------------------------

@@ -105,6 +105,9 @@ Flag after y stopped passing the difference
 Flag comparator's low level
    A five-transistor comparator's output only falls to its own tail node, up to 0.67 V at ff_hot, where a minimum nfet inverter conducts. A pfet stage on a unit sink now restores rail levels before the NAND of the two groups.
 
+Flag's followers floating in sleep
+   Read after a fix, the sleep current at ff_hot was 7.28 uA after a dark fix and 20.1 uA after a fix at the nominal light, against 5 uA, nearly all of it in the clip cell (sleep bench with a fix, ``signoff sim signoff/spotloc.toml sleep --corner ff_hot --at gain=0,1`` before the change). In power-down vbn falls to zero and the winner-take-alls pull y_e and y_o down, so the flag's followers cut off and te and to keep the level that the fix left on them (0.43 V after the lit fix). M_CTE and M_CTO then stay on, and current runs from vdd through the mirror pfets into cmp_e and cmp_o, which M_OFFE and M_OFFO hold at vss. The earlier sleep bench started the slice in power-down from its operating point, where te and to sit near ground, and never made a fix. Two minimum nfets, M_PDE and M_PDO, now hold te and to at vss while en_b is high, and the sleep bench makes a fix before it reads the current: 0.058 and 0.047 uA, with the clip cell at 0.0035 uA.
+
 Level cell
 ----------
 

@@ -38,10 +38,10 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | I_REF 2 us after release, from zero current | 2 uA | 5.05 uA | ss_cold | 3.05 uA | schematic |
 | CDS loop phase margin, bias cell, core as load | 60 deg | 68.2 deg | ff_hot | 8.2 deg | schematic and core |
 | WTA output loop phase margin, driven through the CDS | 45 deg | 60.7 deg | tt | 15.7 deg | schematic and core |
-| dark sleep current | 5 uA | 0.076 uA | ff_hot | 4.92 uA | core in the slice |
+| dark sleep current, 15 to 20 us after a dark fix | 5 uA | 0.058 uA | ff_hot | 4.94 uA | core in the slice |
 | 5 us exposure at doubled light (stretch) | 0 bins | 0 | all 24 | 0 | core in the slice |
 | fix time with 5 us exposure (stretch) | 10 us | 8.7 us | every run | 1.3 us | core in the slice |
-| sleep current (stretch) | 1 uA | 0.076 uA | ff_hot | 0.92 uA | core in the slice |
+| sleep current after a dark fix (stretch) | 1 uA | 0.058 uA | ff_hot | 0.94 uA | core in the slice |
 | core offset sigma, 20 samples (stretch) | 3 mV | 2.23 mV | ff_hot | 0.77 mV | core with the bias schematic |
 | spot on a pixel centre (3.0, 8.0): n_I within one bin | 1 bin | 1 | every corner | 0 | core in the slice |
 | spot on a pixel centre: no error | 0 | 0 | every corner | 0 | core in the slice |
@@ -58,6 +58,8 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | level trip, winner's input above vref, lower group, 20 samples | 0.19 to 0.30 V | 0.2165 / 0.2705 V | ss_cold / ff_hot | 27 / 30 mV | core, level, drivers and bias schematic |
 | level trip, higher group, 20 samples | 0.30 V | 0.2717 V | ff_hot | 28 mV | core, level, drivers and bias schematic |
 | stop delay, column crossing to both sampling gates off, 20 samples | 100 ns | 58.2 ns | ff_hot | 41.8 ns | core, pixel, cds, level, drivers and bias schematic |
+| dark sleep current after a fix at the nominal light | 5 uA | 0.047 uA | ff_hot | 4.95 uA | core in the slice |
+| the same (stretch) | 1 uA | 0.047 uA | ff_hot | 0.95 uA | core in the slice |
 | model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
 | model in auto mode at 0.1, 0.3, 1, 3, 10 and 30 times | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
 | model's delta flip against the transistors', typical | 0.05 pixel | 0.0027 pixel | tt | 0.047 pixel | model, and core in the slice |
@@ -67,7 +69,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | setup slack, slow and fast corners, 5 % derate | 0 ns | 42.9 ns | slow | 42.9 ns | controller, routed |
 | hold slack, slow and fast corners, 5 % derate | 0 ns | 0.142 ns | fast | 0.142 ns | controller, routed |
 
-The rows from "spot on a pixel centre" to "stop delay", and the model's auto-mode row, are the project's own. The higher group's trip row was added after the CI run, from the trip_even and trip_odd that the level bench printed in it. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
+The rows from "spot on a pixel centre" to the sleep current after a fix at the nominal light, and the model's auto-mode row, are the project's own. The higher group's trip row was added after the CI run, from the trip_even and trip_odd that the level bench printed in it. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
 
 ### Decision margin
 
@@ -105,7 +107,7 @@ The controller's bench (`tb/spotloc_tb.sv`) runs 672 fixes through the model and
 
 ### Datasheet
 
-`doc/datasheet.rst` gives the design and its equations, the pins, the wake-up timing, automatic exposure with its timing and expo and the fix time against the light, the noise estimate at the decision, the sleep current by block, the light level at which the flag rises, and the main curves.
+`doc/datasheet.rst` gives the design and its equations, the pins, the wake-up timing, automatic exposure with its timing and expo and the fix time against the light, the noise estimate at the decision, the sleep current after a fix by block, the light level at which the flag rises, and the main curves.
 
 ### Crossings
 
@@ -154,7 +156,7 @@ What is not checked: no LVS of the controller's routed layout is made (the stock
 | `spice/` | the levels above the leaves: `core.spice` (two wta8 and the strongarm) and `slice.spice` |
 | `layout/` | `core.tcl` (top cell, `make layout`), `wta.tcl` and `strongarm.tcl` (its two parts), `plot.py` (the layout picture) |
 | `rtl/` | the controller, `spotloc_ctrl.sv` |
-| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, level, fpn, wake, stab, sleep, noise; `flip.py`, the flip search; `benches/lib` holds the photodiode model, the shared fix body and the d_cosim wrapper |
+| `benches/` | ngspice decks: fix, fast, decide, offset, dark, clip, level, fpn, wake, stab, sleep, noise; `flip.py`, the flip search; `benches/lib` holds the photodiode model, the slice with its controller (`fix_circuit.spice`), the fix's run and measures (`fix_body.spice`) and the d_cosim wrapper |
 | `model/` | the real-number model, its macro view with the controller, the sweep bench and the model bench with its block runs |
 | `tb/` | the controller's self-checking bench, the reset test and their script |
 | `flow/` | the stock OpenROAD flow of the controller: script, configuration and constraints |
