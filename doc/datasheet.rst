@@ -656,6 +656,8 @@ In the fixed mode the light is not controlled by the slice, and in auto mode the
 
 The light figures come from the model with each corner's block runs, and the headroom from the clip bench on the extracted core with the bias and clip cells. The flag trips below the winner-take-all's own ceiling, and the ceiling is below the level at which two pixels of a group reach the CDS ceiling together.
 
+These light figures hold at the three sign-off corners. At the skewed sf process corner (slow nfet, fast pfet) the flag rises below the nominal light, so fixed-mode fixes at the nominal light end in error with bright. The skewed corners are not sign-off corners, and no row runs them.
+
 Above about twice the nominal light the winner-take-all outputs reach their ceiling (1.47 V at tt), and near three times two pixels of a group tie at the CDS ceiling, so Δ would follow the comparator's offset. The flag rises before that, and the encoder also rejects the line patterns of such ties (pairs in both groups, a pair away from the other group's line), so no such fix is reported as valid. The bright_silent row runs fixes at three and ten times the light at every corner, and none is more than one bin off with error low. Above three times the light the CDS output falls slowly as the light rises (62 mV from three to ten times at ff_hot), which the model does not follow.
 
 Model

@@ -85,7 +85,7 @@ The decide and stab benches now run the slice's bias cell too (0.77 uA a unit at
 
 ### Strong light
 
-The clipped-winner flag now rises with at least 52 mV left on the winner's input device (20 samples, every corner), and at that point y_e - y_o has lost at most 5.5 mV of a 50 mV lead between the groups, so delta is decided by the light up to the flag. With the block runs of the model the flag rises for a spot on a pixel centre at 1.31 times the nominal light at ss_cold, 1.54 times at tt and 1.55 times at ff_hot. In the fixed mode 1.2 times gives the ideal bin at ss_cold and ff_hot, 1.4 times ends in error with bright at ss_cold and 1.6 times at ff_hot, and 3 and 10 times end in error with bright at every corner.
+The clipped-winner flag now rises with at least 52 mV left on the winner's input device (20 samples, every corner), and at that point y_e - y_o has lost at most 5.5 mV of a 50 mV lead between the groups, so delta is decided by the light up to the flag. With the block runs of the model the flag rises for a spot on a pixel centre at 1.31 times the nominal light at ss_cold, 1.54 times at tt and 1.55 times at ff_hot. In the fixed mode 1.2 times gives the ideal bin at ss_cold and ff_hot, 1.4 times ends in error with bright at ss_cold and 1.6 times at ff_hot, and 3 and 10 times end in error with bright at every corner. These light figures hold at the three sign-off corners. At the skewed sf process corner (slow nfet, fast pfet) the flag rises below the nominal light, so fixed-mode fixes at the nominal light end in error with bright. The skewed corners are not sign-off corners, and no row runs them.
 
 ### Automatic exposure
 
