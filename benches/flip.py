@@ -2,6 +2,7 @@
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,7 +26,7 @@ class FixFailed(RuntimeError):
 
 def fix_deck(spot, folder):
     body = "".join((ROOT / "benches/lib" / name).read_text() for name in ("fix_circuit.spice", "fix_body.spice"))
-    body = body.replace("$ROOT", str(ROOT))
+    body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", "./controller.vvp")
     lines = [
         f"Flip search fix at spot {spot:.5f}",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -68,6 +69,8 @@ def run_fix(spot, folder):
 
 
 def transistor_flip(folder, log):
+    # ngspice lowercases the model line, so the image goes beside the decks under a lowercase name
+    shutil.copy(ROOT / "build/rtl/spotloc_cosim.vvp", folder / "controller.vvp")
     log.write("# spot_px n_i_above y_diff_mv\n")
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         (low_above, low_diff), (high_above, high_diff) = pool.map(lambda spot: run_fix(spot, folder), (LOW, HIGH))

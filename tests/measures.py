@@ -1,6 +1,7 @@
 import concurrent.futures
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -84,14 +85,18 @@ CORE_BENCHES = ("decide", "offset", "dark", "clip", "level")
 def deck(bench, stand_in, parameters, folder):
     text = (ROOT / "benches" / f"{bench}.spice").read_text()
     title, body = text.split("\n", 1)
+    # ngspice lowercases the model line, so the image is copied in under a lowercase name
     image = ROOT / parameters.get("image", "build/rtl/spotloc_cosim.vvp")
-    body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", str(image))
+    (folder / "controller.vvp").unlink(missing_ok=True)
+    if image.exists():
+        shutil.copy(image, folder / "controller.vvp")
+    body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", "./controller.vvp")
     body = body.replace(".include ../spice/slice.spice", f".include {ROOT}/tests/cases/{stand_in}.spice")
     if bench in CORE_BENCHES:
         body = body.replace(".include ../spice/core.spice", f".include {ROOT}/tests/cases/{stand_in}.spice")
     body = body.replace(".include ../spice/core.spice\n", "")
     body = re.sub(r"(?m)^\.include lib/(\S+)", lambda match: (ROOT / "benches/lib" / match[1]).read_text(), body)
-    body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", str(image))
+    body = body.replace("$ROOT/build/rtl/spotloc_cosim.vvp", "./controller.vvp")
     if bench == "wake":
         body = f".include {ROOT}/tests/cases/{stand_in}.spice\n" + body
     for name, value in parameters.items():
