@@ -129,6 +129,12 @@ Controller
 Start seen after the fix
    The start synchroniser ran in every state. A start raised in the last clocks of a fix (during DECIDE) was still in it when the controller returned to sleep, so a second fix began at once and valid stayed high for a single clock. The logic bench found it with start pulses at clocks 133 to 138 of a fix. The synchroniser is now held clear while a fix runs, so only a start seen in sleep begins a fix, and one start pulse gives exactly one fix as before.
 
+Controller image behind a path with capitals
+   From a clone under a mktemp folder (capitals in its name) 9 of the 39 measure tests failed, every one of them a fix or sleep run with the controller: the co-simulator came up with no ports. ngspice lowercases the d_cosim model line, sim_args included, so the image's absolute path no longer named a file. The measure tests and the flip search now copy the image into their run folder as controller.vvp and name it by that relative path, as signoff does for its own runs.
+
+Measure test hung on a missing controller image
+   The measure tests that run a fix with the controller image missing must fail, and they did in most runs, but about one run in eight of the same deck hung in ngspice's Icarus link until the test runner's 600 s limit, which stopped the whole suite. The limit is now 120 s a run, and a run that reaches it counts as failed: a case that must fail passes, any other fails.
+
 Model and noise benches
 -----------------------
 

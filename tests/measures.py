@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice tt"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LIMIT_S = 120
 
 # name, bench, stand-in, parameters, expected figures {name: (value, tolerance), or None for one that must not be printed},
 # or None for a run that must fail
@@ -118,12 +119,19 @@ def run(case):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     path = deck(bench, stand_in, parameters, folder)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
+    # With the controller image missing, ngspice's Icarus link now and then hangs
+    # instead of stopping; a run past the limit counts as failed.
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=LIMIT_S)
+        log, status = done.stdout + done.stderr, done.returncode
+    except subprocess.TimeoutExpired:
+        log, status = f"ngspice stopped after {LIMIT_S} s\n", None
     (folder / "run.log").write_text(log)
     figures = {match[1]: float(match[2]) for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", log)}
-    failed = done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|failed!|no such vector|is not available", log)
+    failed = status != 0 or re.search(r"(?m)^(Error|ERROR)|failed!|no such vector|is not available", log)
     if expected is None:
+        if status is None:
+            return True, f"stopped after {LIMIT_S} s without a result, as it must fail"
         if failed:
             return True, "failed, as it must"
         return False, f"ran without an error and printed {sorted(figures)}"
