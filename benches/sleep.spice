@@ -7,7 +7,7 @@ Sleep current of the slice after a fix, dark
 .include lib/fix_circuit.spice
 
 * RUN
-* One fix in the fixed mode, valid by about 14.2 us, and the spot dark from
+* One fix in the fixed mode, valid at about 14.4 us, and the spot dark from
 * light_off on. The controller then holds the slice asleep with its clock
 * still running. The current is averaged 15 to 20 us after valid, and each
 * block's share is read in its supply strap. valid later than light_off fails

@@ -336,9 +336,9 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - extracted core, bias schematic
    * - fixed pattern after CDS, worst of 5 samples
      - 5 mV rms
-     - 0.64 mV
-     - 0.46 mV
-     - 0.76 mV
+     - 0.55 mV
+     - 0.42 mV
+     - 0.66 mV
      - extracted core in the slice
    * - bias settling to 2 % from release
      - 2 us
@@ -414,15 +414,15 @@ Every figure below comes from the whole sign-off run in CI of this revision (``m
      - extracted core in the slice
    * - level trip above vref, winner's input, 20 samples
      - 0.19 to 0.30 V
-     - 0.239 to 0.248 V
-     - 0.217 to 0.227 V
-     - 0.261 to 0.271 V
+     - 0.238 to 0.247 V
+     - 0.216 to 0.226 V
+     - 0.260 to 0.269 V
      - extracted core, level and bias schematic
    * - stop delay, column crossing to both sampling gates off, most of 20 samples
      - 100 ns
-     - 56.3 ns
-     - 53.1 ns
-     - 58.2 ns
+     - 56.2 ns
+     - 53.2 ns
+     - 57.6 ns
      - extracted core, pixel, cds, level, drivers schematic
    * - model, positions off the ideal bin, 1.0 to 14.0 in 0.1 steps
      - 0

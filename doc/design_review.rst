@@ -21,17 +21,17 @@ Findings of the first review
      - A single autozero switch leaves the OTA offset (about 5.7 mV sigma) at every CDS output, so the outputs spread by more than 5 mV.
      - high
      - Offset-free autozero in the cds cell: Cf holds the offset against vref during az and returns to out afterwards.
-     - fpn bench, 5 samples at every corner. The outputs sit 2.5 to 8.5 mV rms from vref at the end of az (az_offset_mv), and the spread after exposure is 0.38 to 0.84 mV rms (fpn_mv), against 5 mV. The planted fault cds_feedback_phase puts one half of the feedback switch on the autozero phase, and fpn then fails.
+     - fpn bench, 5 samples at every corner. The outputs sit 2.7 to 9.1 mV rms from vref at the end of az (az_offset_mv), and the spread after exposure is 0.32 to 0.66 mV rms (fpn_mv), against 5 mV. The planted fault cds_feedback_phase puts one half of the feedback switch on the autozero phase, and fpn then fails.
    * - DR2
      - A standard nfet_01v8 select switch saturates at reset, costs about 50 mV of swing and adds about 9 mV rms of fixed pattern.
      - high
      - M_SEL is nfet_01v8_lvt of 8/0.35, 14 times the follower's W/L.
-     - fpn bench prints the select switch's Vds at the end of reset (sel_vds_mv): 3.3 to 6.8 mV at every corner, far below its Vdsat of about 0.1 V, so it is in triode. fpn is met at every corner and at the four crossings.
+     - fpn bench prints the select switch's Vds at the end of reset (sel_vds_mv): 3.6 to 7.3 mV at every corner, far below its Vdsat of about 0.1 V, so it is in triode. fpn is met at every corner and at the four crossings.
    * - DR3
      - Reset pfet leakage at ff_hot, spread by its threshold, adds about 10 mV rms at the output with a 50 fF pd.
      - high
      - M_RST is 0.42/0.5, and pd carries about 86 fF (a 100 um2 junction), so the peak photocurrent is 3.44 nA.
-     - fpn bench holds two pixels out of reset with pd at vdd - 0.1 V and vdd - 0.4 V and reads what they take: at most 0.72 pA at ff_hot, against 1 % of the peak photocurrent (34 pA). At tt and ss_cold the reading (0.1 and 0.4 pA) is the 1 pS gmin that the simulator puts across the junction, so the leakage itself is smaller. fpn at ff_hot: 0.47 to 0.84 mV.
+     - fpn bench holds two pixels out of reset with pd at vdd - 0.1 V and vdd - 0.4 V and reads what they take: at most 0.74 pA at ff_hot, against 1 % of the peak photocurrent (34 pA). At tt and ss_cold the reading (0.1 and 0.4 pA) is the 1 pS gmin that the simulator puts across the junction, so the leakage itself is smaller. fpn at ff_hot: 0.57 to 0.66 mV.
    * - DR4
      - The winner's A node falls only to the source node, about 0.78 V at ff_hot, inside a plain inverter's trip range.
      - high
@@ -320,22 +320,22 @@ The design of the level cell, the threshold, the stop path and the controller's 
      - An nfet pair with pfet_01v8 W=1 L=2 mirror loads had 18 mV across the input device at ss_cold with vlevel at 0.99 V, and level never rose.
      - high
      - pfet_01v8_lvt W=6 L=3 mirrors in weak inversion, a standard-Vt 4/2 pair and a second stage whose pfet has the mirror's W/L.
-     - level bench, 20 samples at ss_cold: the input device keeps 352 to 367 mV, and every sample trips.
+     - level bench, 20 samples at ss_cold: the input device keeps 357 to 366 mV, and every sample trips.
    * - LR2
      - With V_T at 0.12 vdd and y 13.6 mV above its input, the winner's input at the trip gave a same-parity gap of 43.9 mV at ss_cold, under the 46 mV wanted.
      - medium
      - V_T at 0.132 vdd. The level_trip row holds the input-referred trip between 0.19 V (a gap of 46 mV) and 0.30 V (the held peak at 30 times under the flag).
-     - level_trip, 20 samples: 0.239 to 0.248 V at tt, 0.217 to 0.227 V at ss_cold, 0.261 to 0.271 V at ff_hot. auto_bins at 0.1 times, 4.2 and 7.8: the ideal bin at every corner.
+     - level_trip, 20 samples: 0.238 to 0.247 V at tt, 0.216 to 0.226 V at ss_cold, 0.260 to 0.269 V at ff_hot. auto_bins at 0.1 times, 4.2 and 7.8: the ideal bin at every corner.
    * - LR3
      - At ss_cold and 120 times the light y crosses the trip 3 to 4 ns after arming, so "high at arming" alone misses it, while at ff_hot and 30 times it crosses 108 ns after arming and must stay valid.
      - medium
      - ShortClocks = 1: level first sampled high on the arming edge or the next one is too short. The level cell and drivers take under 70 ns.
-     - level cell plus drivers, worst over 20 samples: 39.6 / 43.9 / 37.1 ns at tt / ss_cold / ff_hot. auto_bins at 30 times (ideal bin, expo 3 to 4) and auto_silent at 100 and 150 times (error with bright, expo 2) at every corner.
+     - level cell plus drivers, worst over 20 samples: 38.9 / 42.7 / 36.9 ns at tt / ss_cold / ff_hot. auto_bins at 30 times (ideal bin, expo 3 to 4) and auto_silent at 100 and 150 times (error with bright, expo 2) at every corner.
    * - LR4
      - The 100 ns figure left out the CDS lag and the sampling pfet, which stays on until smp_b rises.
      - low
      - level_delay runs from the column-referred crossing, through a real pixel and CDS stage at 30 times the light, to both sampling gates off.
-     - level_delay, 20 samples: at most 56.3 / 53.1 / 58.2 ns at tt / ss_cold / ff_hot, against 100.
+     - level_delay, 20 samples: at most 56.2 / 53.2 / 57.6 ns at tt / ss_cold / ff_hot, against 100.
    * - LR5
      - expo counted the clocks in EXPOSE, three times the real exposure at 30 times the light.
      - low

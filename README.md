@@ -33,7 +33,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | power-down release to valid n_I | 20 us | 13.7 us | every run | 6.3 us | core in the slice |
 | active power, typical | 0.9 mW | 0.238 mW | tt | 0.66 mW | core in the slice |
 | core decides 15 mV, both signs, 20 samples, bias cell | 2 of 2 | 2 of 2 | every corner | 0 | core with the bias schematic |
-| fixed pattern after CDS, 5 samples | 5 mV rms | 0.76 mV | ff_hot | 4.24 mV | core in the slice |
+| fixed pattern after CDS, 5 samples | 5 mV rms | 0.66 mV | ff_hot | 4.34 mV | core in the slice |
 | bias settling from power-down release, to 2 % | 2 us | 1.03 us | ss_cold | 0.97 us | schematic |
 | I_REF 2 us after release, from zero current | 2 uA | 5.05 uA | ss_cold | 3.05 uA | schematic |
 | CDS loop phase margin, bias cell, core as load | 60 deg | 68.2 deg | ff_hot | 8.2 deg | schematic and core |
@@ -55,9 +55,9 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | auto mode, n_I against the ideal bin at the nominal light | 0 bins | 0 | tt, 4.2 and 7.8 | 0 | core in the slice |
 | auto mode, release to valid at the nominal light | 20 us | 11.6 us | tt | 8.4 us | core in the slice |
 | auto mode, silent misses in the dark and at 100 and 150 times, 8.1 | 0 | 0 | all 9 | 0 | core in the slice |
-| level trip, winner's input above vref, lower group, 20 samples | 0.19 to 0.30 V | 0.2165 / 0.2705 V | ss_cold / ff_hot | 27 / 30 mV | core, level, drivers and bias schematic |
-| level trip, higher group, 20 samples | 0.30 V | 0.2717 V | ff_hot | 28 mV | core, level, drivers and bias schematic |
-| stop delay, column crossing to both sampling gates off, 20 samples | 100 ns | 58.2 ns | ff_hot | 41.8 ns | core, pixel, cds, level, drivers and bias schematic |
+| level trip, winner's input above vref, lower group, 20 samples | 0.19 to 0.30 V | 0.2162 / 0.2692 V | ss_cold / ff_hot | 26 / 31 mV | core, level, drivers and bias schematic |
+| level trip, higher group, 20 samples | 0.30 V | 0.2750 V | ff_hot | 25 mV | core, level, drivers and bias schematic |
+| stop delay, column crossing to both sampling gates off, 20 samples | 100 ns | 57.6 ns | ff_hot | 42.4 ns | core, pixel, cds, level, drivers and bias schematic |
 | dark sleep current after a fix at the nominal light | 5 uA | 0.047 uA | ff_hot | 4.95 uA | core in the slice |
 | the same (stretch) | 1 uA | 0.047 uA | ff_hot | 0.95 uA | core in the slice |
 | model: positions off the ideal bin, 1.0 to 14.0 in 0.1 steps | 0 | 0 | every corner | 0 | model, parameters from block runs with the core |
@@ -69,7 +69,7 @@ Every figure below comes from the whole sign-off run in CI of this revision (`ba
 | setup slack, slow and fast corners, 5 % derate | 0 ns | 42.9 ns | slow | 42.9 ns | controller, routed |
 | hold slack, slow and fast corners, 5 % derate | 0 ns | 0.142 ns | fast | 0.142 ns | controller, routed |
 
-The rows from "spot on a pixel centre" to the sleep current after a fix at the nominal light, and the model's auto-mode row, are the project's own. The higher group's trip row was added after the CI run, from the trip_even and trip_odd that the level bench printed in it. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
+The rows from "spot on a pixel centre" to the sleep current after a fix at the nominal light, and the model's auto-mode row, are the project's own. The whole slice (`signoff/spotloc.toml`) ends in SIGNOFF PASS, with its four planted faults caught: the CDS feedback switch on the wrong phase (fpn fails), the CDS feedback capacitor at half its area (model_exact fails), the autozero held one clock too long and arm raised on the edge on which az opens (the logic bench fails both). The core's own configuration (`signoff/core.toml`) ends in SIGNOFF OPEN: zero DRC errors in both decks, an LVS match and its planted layout fault caught, but its decide row now biases the core from the slice's bias cell, which has no layout yet, so signoff holds that row open. It is listed in `signoff/pending` and is met in all 60 samples on the bias cell's schematic. It closes when the bias is drawn.
 
 ### Decision margin
 
@@ -81,7 +81,7 @@ The offset bench ramps the two winners apart at 5 mV/us with the comparator cloc
 | ss_cold | 1.96 mV | +3.5 mV | 7.7 |
 | ff_hot | 2.23 mV | +6.0 mV | 6.7 |
 
-The decide and stab benches now run the slice's bias cell too (0.77 uA a unit at ss_cold, 1.36 uA at ff_hot, where they used an ideal 1 uA). decide still decides every one of its 60 samples, and the smallest y_O - y_E at the decision went from 11.7 to 10.5 mV (a 15 mV step at the inputs). In stab the CDS now drives the real core. Its lit amplify phase fell from 85.4 to 60.1 degrees at ff_hot, because the winner-take-all's input device sits inside its own output loop, and a 60 fF capacitor on each CDS output brought it back to 68.2 degrees (see the failure notes and the design review). The level cell adds no load that differs between the groups, and its kick on y_e - y_o when it trips is at most 0.073 mV.
+The decide and stab benches now run the slice's bias cell too (0.77 uA a unit at ss_cold, 1.36 uA at ff_hot, where they used an ideal 1 uA). decide still decides every one of its 60 samples, and the smallest y_O - y_E at the decision went from 11.7 to 10.5 mV (a 15 mV step at the inputs). In stab the CDS now drives the real core. Its lit amplify phase fell from 85.4 to 60.1 degrees at ff_hot, because the winner-take-all's input device sits inside its own output loop, and a 60 fF capacitor on each CDS output brought it back to 68.2 degrees (see the failure notes and the design review). The level cell adds no load that differs between the groups, and its kick on y_e - y_o when it trips is at most 0.078 mV.
 
 ### Strong light
 
@@ -89,7 +89,7 @@ The clipped-winner flag now rises with at least 52 mV left on the winner's input
 
 ### Automatic exposure
 
-In auto mode (controller input auto) the level cell ends the exposure when the larger winner passes vlevel = vref + 0.132 vdd (0.214 V above vref at ss_cold, 0.238 V at tt, 0.262 V at ff_hot), through a stop path in the drivers that the controller arms one clock after az opens. Input-referred, the trip lies 0.217 to 0.271 V above vref over 20 samples at every corner, and the stop takes at most 58 ns from the column crossing to both sampling gates off. expo reports the clocks that the CDS integrated. A fix at the nominal light takes 11.6 us at tt (expo 74). At 0.1 times the light the exposure reaches its 400-clock limit and the fix takes 43.7 us, and 50k fixes/s hold down to about half the nominal light. Above about 90 times the light the brightest pixels run out of range before az opens, level is first sampled high one clock after arming, and the fix ends in error with bright.
+In auto mode (controller input auto) the level cell ends the exposure when the larger winner passes vlevel = vref + 0.132 vdd (0.214 V above vref at ss_cold, 0.238 V at tt, 0.262 V at ff_hot), through a stop path in the drivers that the controller arms one clock after az opens. Input-referred, the trip lies 0.216 to 0.269 V above vref over 20 samples at every corner, and the stop takes at most 58 ns from the column crossing to both sampling gates off. expo reports the clocks that the CDS integrated. A fix at the nominal light takes 11.6 us at tt (expo 74). At 0.1 times the light the exposure reaches its 400-clock limit and the fix takes 43.7 us, and 50k fixes/s hold down to about half the nominal light. Above about 90 times the light the brightest pixels run out of range before az opens, level is first sampled high one clock after arming, and the fix ends in error with bright.
 
 `make light` (outside CI) swept both modes from 0.03 to 300 times the nominal light at 4.2, 5.3, 6.8 and 7.8 pixels and the three corners, 216 fixes with the extracted core. The ideal bin held from 0.1 to 30 times in auto mode at every corner (49.5 dB on that grid) and from 0.3 to 1 times in the fixed mode (10.5 dB), and no fix was more than one bin off with error low (`doc/light.rst`).
 
