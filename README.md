@@ -115,7 +115,7 @@ The controller's bench (`tb/spotloc_tb.sv`) runs 672 fixes through the model and
 
 ### Time
 
-The whole CI run of this revision took 27 minutes on this machine's 8 cores and 188 core-minutes (user and system time of the whole run, the fault phase of 180 s included), so a 2-core machine needs about 95 minutes. The 0.1 times and dark fixes in auto mode are 44 us transients that take about 110 s of one core each, and the nine of them in CI cost about 17 core-minutes. The model bench takes about 100 s of one core a corner with its two level runs and the auto-mode sweep. The budget left under the 200 core-minutes is 12, which the drawn leaves and the macro will need: their extracted netlists make every slice bench slower.
+The whole CI run of this revision took 30 minutes on this machine's 8 cores and 213 core-minutes (user and system time of the whole run, the fault phase of 197 s included), so a 2-core machine needs about 107 minutes. This is over the project's budget of 200 core-minutes. The revision before the sleep bench made a fix took 28 minutes and 194 core-minutes in a run made the same hour on the same machine. The sleep bench now costs two fixes with 20 us of sleep after each, about 105 s of one core each, and the supply straps cost a little on every slice bench (one fix deck alone, with and without them: 43.6 against 39.5 s, and 30.3 against 29.7 s when timed again), so a whole run's figure also moves by several percent from run to run. The 0.1 times and dark fixes in auto mode are 44 us transients that take about 110 s of one core each, and the nine of them in CI cost about 17 core-minutes. The model bench takes about 100 s of one core a corner with its two level runs and the auto-mode sweep. The fix deck must be sped up before the drawn leaves and the macro are added, since their extracted netlists make every slice bench slower.
 
 ## Getting started
 
